@@ -1,0 +1,33 @@
+# timflip: build every netlist and layout from source, then sign off.
+#   make          the main job on the reference case: netlists, layouts, signoff run
+#   make test     the tests (pytest), then the main job; .ci/run calls this
+PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+KIT    ?= sky130A
+CELLS  := adiode_n
+export PYTHONPATH := $(CURDIR)/src
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS  := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all netlists layouts signoff test pytest clean
+all: signoff
+
+netlists: $(NETLISTS)
+build/netlist/%.spice: xschem/%.sch xschem/%.sym src/timflip/schematic.py src/timflip/netlist.py
+	$(PYTHON) -m timflip.schematic $* --kit $(KIT)
+
+layouts: $(LAYOUTS)
+build/gds/%.gds: build/netlist/%.spice layout/devices.tcl layout/place_route.py layout/%.floorplan.toml src/timflip/layout.py
+	$(PYTHON) -m timflip.layout $* --kit $(KIT)
+
+# signoff's last line is the verdict; only SIGNOFF PASS is signed off (OPEN: what failed is on signoff/pending)
+signoff: netlists layouts
+	signoff run signoff/rectifier.toml
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+test: pytest all
+
+clean:
+	rm -rf build

@@ -1,0 +1,49 @@
+# timflip
+
+Timflip sizes piezoelectric harvesting rectifiers and proves its sizing by building one: a
+series-flip rectifier (flip_rect) with an active full bridge (afb_rect) as its baseline, on
+sky130A, signed off over corners and mismatch after extraction. It is for a team making
+batteryless vibration tags for rotating machinery, whose wake-up receiver runs from the
+rectifier's output rail VRECT.
+
+The plan is architecture.md (shared with the project); faults found in it and their fixes are
+tracked in docs/review.md; measured costs of each run are in docs/budget.md.
+
+## What is built so far
+
+| cell | what | state |
+|---|---|---|
+| adiode_n | ground-referred active diode: comparator COM_N with a preset offset, Schmitt trigger, drivers, NMOS pass device in two segments (delivery 10 um, flip 300 um at L 0.5 um), bias enable | schematic, layout from source, cmp bench |
+
+Everything not built or not met yet is listed, a row each with its reason, in signoff/pending.
+
+## Tools it needs
+
+- `signoff`, the project's sign-off command (`signoff help`). It judges DRC, LVS, extraction and
+  every specification row over corners and mismatch. Its last line is the verdict: only
+  **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on
+  signoff/pending, which is not a sign-off.
+- xschem (schematics and their netlists, in batch mode), Magic (device generators), KLayout
+  (placement and wiring with klayout.db), netgen, ngspice 45, and the sky130A kit under
+  $PDK_ROOT.
+- Python 3.11 with the pinned packages of pyproject.toml (a venv; .ci/run makes one).
+
+## Set-up on a fresh machine
+
+1. `make` runs the main job on the reference case: builds every netlist (xschem batch mode) and
+   layout (Magic device generators, klayout.db placement and wiring) from source, then runs
+   `signoff run signoff/rectifier.toml`.
+2. `make test` runs the tests (pytest), then the main job. `.ci/run` installs the venv and calls
+   it, then prints signoff/pending; it works with an empty HOME.
+
+Other targets: `make netlists`, `make layouts`, `make signoff`, `make clean`.
+
+## Layout of the repository
+
+    spec/       source cases          xschem/   schematics and symbols
+    src/timflip the package           benches/  ngspice decks (cmp; review decks in benches/review)
+    layout/     Magic Tcl, klayout.db scripts and floorplans, one per cell
+    signoff/    rectifier.toml, rectifier.limits.toml (a copy of the locked specification), pending
+    docs/       review.md, budget.md   tests/    pytest; cases/ (own inputs), fixtures/, faults/
+
+Nothing built is committed: GDS, extraction output and waveforms live under build/.

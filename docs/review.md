@@ -1,0 +1,63 @@
+# Review findings and where their fixes are shown
+
+The plan's design review (one round, before any work; findings R1 to R9) and a second review of
+the plan (cases S1 and S2, read from the plan and the specification, nothing simulated by the
+reviewer) each name a fault and the test or run that must show its fix. This table says where that
+test or run lives and whether it has shown the fix. A row is open until the part it needs is built
+and the named run passes; the matching items stay on signoff/pending until then.
+
+| id | fault, in short | fix in the plan | shown by | lives in | status |
+|---|---|---|---|---|---|
+| R1 | the L-C_pin ring after a flip fires the other diode | C_pin in the source model; delivery detection blanked about 200 us after a flip; eta_F = 0 unless a cycle holds exactly two state changes and two flips | op bench with C_pin: state changes per cycle = 2 at every corner | benches/op.sp (not built) | open: op bench, flip_ctrl and the source model not built |
+| R2 | a flip-sized pass device bursts at MHz while delivering | pass device split into a delivery and a flip segment; minimum on-time; end of delivery by re-trip; gate charge counted by the sizer | op bench: toggles per half cycle and p_ctrl_uw at every corner; sizer test of the gate-charge term | benches/op.sp, tests of timflip.sizer (neither built) | open. Built so far: adiode_n has the two segments (MPD 10 um, MPF 300 um, gate gf only with FEN = 1), xschem/adiode_n.sch |
+| R3 | a preset-store load sweep measures the model, not the circuit | VRECT is the independent variable; resistive sweep as the second simulation; both-orders run | sweep bench against the resistive sweep at tt at one point; both-orders run | benches/sweep.sp (not built) | open |
+| R4 | PCE from signed means reads over 100% when a diode sticks on | positive-part P_in outside flips; pce and eta_F 0 when no flip ran or P_out <= 0 | post-script test on a stuck-on and a clean trace; offset_inverted caught by spec:pce | op bench post-script (not built) | open |
+| R5 | the baseline runs below its comparators' supply range | afb_rect gets its own comparator supply VDDC; ratio 0 unless every baseline gate switched; cmp prints delay at 1.7 V | sweep bench's baseline toggle count; baseline maximum against 23.6 uW | benches/sweep.sp (not built); benches/cmp.sp prints delay_n_low_ns | open. Built so far: cmp bench prints delay_n_low_ns for adiode_n (docs/budget.md names the run) |
+| R6 | VRECT and pin B pass the 5.5 V rating | over-voltage guard; flip segment on with its switch at flip start; binding soa row | soa bench at ff_cold, open load | benches/soa.sp (not built) | open; see S1: the guard window of 5.0 to 5.3 V is not low enough |
+| R7 | CI exceeds its time on 2 cores | each sweep point simulated once a corner; both orders only at tt; budget table from measured costs | docs/budget.md with each bench's measured CPU-seconds and the whole CI time on 2 cores | docs/budget.md | open: first figures measured (signoff's drc, lvs, pex and the cmp bench on adiode_n); the sweep, op and the other benches are not built |
+| R8 | at rest one comparator sits at its trip point and its driver at mid-rail | bias only the comparator the state needs; idle output forced off; Schmitt trigger at the first stage; iq at ff_hot 5.0 V a sizer constraint | iq bench in both rest states at every corner and 5.0 V | benches/iq.sp (not built) | open. Built so far: adiode_n's EN = 0 turns its bias off and forces gd, gf and ON low; a Schmitt trigger follows the common-gate stage; the cmp bench prints iq_n_idle_ua and iq_n_en_ua |
+| R9 | faults listed before their parts; issues too large | a fault enters with its part and its row; brief:fault rows pending until then | signoff's faults check passing for each fault as it lands | signoff/rectifier.toml [[fault]] (none yet) | open: no fault's part is built yet; each stays a brief:fault row on signoff/pending |
+| S1 | after a flip, pin B rings past VRECT into D1's body diode: the pass device that just opened sees VRECT + 0.6 V, over 5.5 V whenever VRECT is near the guard's 5.0 to 5.3 V window | the guard's upper threshold so low that VRECT plus the clamp drop stays at or under 5.5 V at every corner (about 4.8 V at most with a release at the current's zero, 4.6 V with one 100 ns late, by the review deck), or stacked devices on pin B; iq's 5.0 V test kept in both states | soa bench at the flip ends at VRECT just under the guard, open load, every corner | benches/soa.sp (not built); review deck benches/review/case1_pin_b_ring.sp | open: the case holds (see below); flip_rect and its guard are not built. The rule is in the pending rows brief:cell:flip_rect and rectifier:spec:soa |
+| S2 | a batteryless tag cannot start from an empty store: only body diodes conduct, VRECT stalls far below what 5 V comparators need | a start-up path that works from the passive voltage at every corner (for example a small boosted supply from pin B holding SW2 on, a voltage doubler, until the control runs) | coldstart bench at every corner, ss_cold first | benches/coldstart.sp (not built); review deck benches/review/case2_passive_start.sp | open: the case holds (see below); flip_rect has no start-up path yet. The rule is in the pending rows brief:cell:flip_rect and brief:bench:coldstart |
+
+## Second review: what the review decks showed
+
+Review decks on ideal elements (they sign off nothing), ngspice 45, one thread a run, models from
+the kit's combined library; run folders build/review/RUN/ (not committed). Commands:
+`cd build/review/RUN && ngspice -b ../../../benches/review/DECK.sp` with the run's corner.sp beside it.
+
+S1, benches/review/case1_pin_b_ring.sp: N-to-P flip through SW2 and D2 (R_loop 40.1 Ohm, measured
+eta_F 0.600, flip peak 33.1 mA), D2 an ideal switch opened at the current's zero or 100 ns later
+(0.80 mA left in L), D1 a pfet_g5v0d10v5 W 1000 um L 0.5 um held off, its body diode the clamp;
+open load; the transducer current left out (it moves V_Cp by under 1 mV over the ring).
+
+| corner | release | max v(B) at VRECT 5.2 V | time over 5.5 V | largest VRECT with B <= 5.5 V |
+|---|---|---|---|---|
+| tt 27 C | at zero | 5.86 V | 350 ns | 4.85 V |
+| tt 27 C | +100 ns | 6.05 V | 436 ns | 4.66 V |
+| ff -40 C | at zero | 5.91 V | 480 ns | 4.80 V |
+| ff -40 C | +100 ns | 6.08 V | 573 ns | 4.64 V |
+| ff 125 C | at zero | 5.71 V | 66 ns | 5.00 V |
+| ff 125 C | +100 ns | 5.85 V | 159 ns | 4.86 V |
+
+The case holds: B passes 5.5 V at VRECT 5.2 V at every corner run; the clamp sits 0.51 to 0.88 V
+above VRECT. With the 100 ns late release that adiode_n's measured turn-off delay (about 200 ns,
+docs/budget.md) makes likely, VRECT must stay at or under about 4.6 V at ff -40 C. The same
+excursion puts adiode_n's comparator input device MN4 (source on B, gate near 0.75 V, or 0 V when
+idle) at a gate-source voltage of about -5.8 V. Not run: ss and sf corners, eta_F other than 0.6,
+a real D2 device's capacitance.
+
+S2, benches/review/case2_passive_start.sp: the four pass devices' body diodes as a passive bridge
+(gates off), the reference source with C_pin, 1 uF store, 80 cycles (400 ms) from all nodes at 0 V.
+
+| corner | load | VRECT at 400 ms | settled (under 1% a cycle) |
+|---|---|---|---|
+| ss -40 C | 160 kOhm | 0.754 V | yes, from cycle 22 |
+| ss -40 C | open | 1.061 V | no: +1.06 mV in cycle 80 |
+| tt 27 C | 160 kOhm | 0.930 V | yes, from cycle 22 |
+| tt 27 C | open | 1.309 V | no: +1.33 mV in cycle 80 |
+
+The case holds: at 160 kOhm VRECT stalls at 0.75 V (ss -40 C), far below the 1.7 V at which
+adiode_n's comparator still switches (cmp bench) and below any 5 V comparator's supply. Unloaded it
+passes 1.0 V but stays under about 1.4 V within 400 ms, against the reviewer's 1.0 V. Not run: ff
+and ss_hot corners, loads between 160 kOhm and open, well leakage.
