@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {adiode_n: ground-referred active diode D2 of flip_rect (architecture 3.1). Pass device B to VSS in two segments (MPD delivery, MPF flip, W 10 and 300 um at L 0.5),
-comparator COM_N sensing B against VSS with a preset offset (it releases at B about -5 to -16 mV, before the current reverses), Schmitt trigger, drivers.
+comparator COM_N sensing B against VSS with a preset offset (it releases at B about -11 to -29 mV over corners, before the current reverses), Schmitt trigger, drivers.
 EN = 1: bias on, the diode works; EN = 0: bias off, o1 high, st low, gd = gf = ON = 0 (idle, R8). FEN = 1 enables the flip segment. ON = 1 while the diode conducts.
 Supplied from VRECT. Devices nfet_g5v0d10v5 and pfet_g5v0d10v5 only. Hand-sized; the sizer re-sizes W/L later.} -300 -400 0 0 0.4 0.4 {}
 T {1. Bias: PMOS beta multiplier (MP2/MP1 = 4), PMOS resistor MR1-2 on while EN is high} 0 -120 0 0 0.4 0.4 {}
@@ -178,10 +178,10 @@ C {lab_pin.sym} 1580 170 0 1 {name=l53 sig_type=std_logic lab=run}
 C {lab_pin.sym} 1540 200 0 0 {name=l54 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1580 230 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 200 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {3. COM_N: common-gate stage, MN3/MN4 = 1.25 sets the preset offset; MC1-2 clamp o1 near 1.5 V} 1960 -120 0 0 0.4 0.4 {}
+T {3. COM_N: common-gate stage, MN3/MN4 = 1.25 sets the preset offset; MC1-2 clamp o1 near 1.8 V while EN = 1 (MCE)} 1960 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2020 0 0 0 {name=MP3
-W=6
-L=4
+W=3
+L=2
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -216,8 +216,8 @@ C {lab_pin.sym} 2520 0 0 0 {name=l66 sig_type=std_logic lab=cg}
 C {lab_pin.sym} 2560 30 0 1 {name=l67 sig_type=std_logic lab=B}
 C {lab_pin.sym} 2560 0 0 1 {name=l68 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2020 200 0 0 {name=MP4
-W=6
-L=4
+W=3
+L=2
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -228,8 +228,8 @@ C {lab_pin.sym} 2000 200 0 0 {name=l70 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 2040 230 0 1 {name=l71 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 2040 200 0 1 {name=l72 sig_type=std_logic lab=VRECT}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2280 200 0 0 {name=MC1
-W=1
-L=4
+W=0.42
+L=1
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -240,8 +240,8 @@ C {lab_pin.sym} 2260 200 0 0 {name=l74 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 2300 230 0 1 {name=l75 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 2300 200 0 1 {name=l76 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2540 200 0 0 {name=MC2
-W=1
-L=4
+W=0.42
+L=1
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -249,7 +249,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2560 170 0 1 {name=l77 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 2520 200 0 0 {name=l78 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 2560 230 0 1 {name=l79 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2560 230 0 1 {name=l79 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 2560 200 0 1 {name=l80 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2020 400 0 0 {name=MPO
 W=0.42
@@ -275,9 +275,21 @@ C {lab_pin.sym} 2300 370 0 1 {name=l85 sig_type=std_logic lab=cg}
 C {lab_pin.sym} 2260 400 0 0 {name=l86 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 2300 430 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2300 400 0 1 {name=l88 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2540 400 0 0 {name=MCE
+W=1
+L=0.5
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 2560 370 0 1 {name=l205 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 2520 400 0 0 {name=l206 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 2560 430 0 1 {name=l207 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2560 400 0 1 {name=l208 sig_type=std_logic lab=VSS}
 T {4. Schmitt trigger o1 -> st, starved by MSH/MSF (unbalanced: feedback MS3 only), buffered to s2} 2940 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 0 0 0 {name=MSH
-W=2
+W=4
 L=2
 nf=1
 mult=1
@@ -289,7 +301,7 @@ C {lab_pin.sym} 2980 0 0 0 {name=l90 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 3020 30 0 1 {name=l91 sig_type=std_logic lab=sh}
 C {lab_pin.sym} 3020 0 0 1 {name=l92 sig_type=std_logic lab=VRECT}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3260 0 0 0 {name=MSF
-W=4
+W=8
 L=2
 nf=1
 mult=1
@@ -326,7 +338,7 @@ C {lab_pin.sym} 3020 230 0 1 {name=l103 sig_type=std_logic lab=st}
 C {lab_pin.sym} 3020 200 0 1 {name=l104 sig_type=std_logic lab=VRECT}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3260 200 0 0 {name=MS3
 W=0.42
-L=1
+L=4
 nf=1
 mult=1
 model=pfet_g5v0d10v5
