@@ -9,21 +9,33 @@ Inputs: the cell JSON written by timflip.layout (ports, devices with nets D G S 
 drawn device cell of each), one GDS per device cell from layout/devices.tcl, the floorplan.
 
 Scheme (units nm, sky130 rules from the kit's DRC deck):
-  - Rows of devices lie above and below one routing channel. A row above keeps its devices
-    as drawn (exits point down); a row below is mirrored (exits point up).
+  - Rows of devices lie above and below one routing channel. The row above is placed first
+    and keeps its devices as drawn (exits point down); the row below is mirrored (exits point
+    up). A device named in `flip` is also mirrored left to right.
   - In each device: the gate contacts (top only) are joined by a met1 bar; drains go up by
     via1 arrays to a met2 plate; sources go to a met2 plate (wide fingers) or a met1 bar
-    below the fingers (narrow ones); the tap ring (body) gets an mcon pad. Each terminal
-    leaves the device as one met1 column ending at the channel's edge, in the order
-    D, B, S, G from left to right.
-  - The channel holds one horizontal met2 track per net; each column runs on met1 to its
-    net's track and lands with a via1 array. Nets named in [wide] get wide tracks, and wide
-    columns on devices of at least wide_min_w um total width.
+    below the fingers (narrow ones). Each terminal leaves the device as one met1 column
+    ending at the channel's edge, in the order D, B, S, G from left to right; a
+    diode-connected device joins gate to drain by a met2 bridge and leaves by one column.
+  - A row may have a rail (`rails`, e.g. VRECT above, VSS below) on its far side, on met1
+    and met2. A body on the rail net is strapped from the tap ring's far side up to it, a
+    source on the rail net by a met2 riser right of the gate column; neither enters the
+    channel. "feed:NET" in a row is a met1 column from the channel to that row's rail.
+  - The channel holds one horizontal met2 track per net (left-edge packing under the above-
+    over-below constraints; nets in `first` take the first lanes they may, and devices below
+    move right by up to max_shift to keep them there; lanes of `guard` nets keep guard_sp);
+    each column runs on met1 to its net's track and lands with a via1 array. A net of [wide]
+    with a wide column gets a lane of its own, wide over its wide columns. A net whose
+    columns from both rows stand on one x is one straight column, with no track.
+  - Each device below stands as close to the channel as the tracks over it allow: the
+    channel is only as deep, locally, as its lanes there.
   - Devices named in the floorplan's `rings` get a second ring of the opposite type: an HV
     n-tap in an n-well, tied to `ring_net` by one more column.
-  - Cells in a row stand `gap` apart, or `gap_wells` where both have an n-well at their edge.
+  - Cells in a row stand `gap` apart, or `gap_wells` where both have an n-well at their edge;
+    `align` starts an item below under an item (or one column) above.
   - Every port of the subcircuit is labelled on its met2 track (69/5 text, 69/16 pin) where
-    the widest device on that net lands, so that a pass device's current leaves near it.
+    the widest device on that net lands, so that a pass device's current leaves near it; a
+    rail net's port on its rail, where the widest device's strap or riser lands.
 Prints one line per step; exits 1 with a one-line reason on any fault.
 """
 
@@ -56,6 +68,7 @@ RING_W = 170
 LICON_W, LICON_S = 170, 170
 NRING_HALF = 475                              # half width of the n-well of a second ring
 RING_GAP = 1500                               # device cell edge to the n-well of its second ring
+EXIT_ZONE = 1000                              # ring to channel edge: via zones, source foot, diode bridge
 
 
 class LayoutFault(Exception):
@@ -148,12 +161,18 @@ class Wired:
     """A device with its finger wiring and exit columns, in the device's coordinates."""
 
     def __init__(self, inst: dict, geom: DeviceGeom, widths: dict[str, int], wide_dev: bool,
-                 ring_net: str | None = None):
+                 ring_net: str | None = None, rail_net: str | None = None):
         self.name = inst["name"]
         self.geom = geom
         d_net, g_net, s_net, b_net = inst["nets"]
         self.shapes: list[tuple[tuple[int, int], Box]] = []
         self.exits: list[tuple[str, int, int]] = []  # net, x0, x1 at y_exit
+        # straps to the row's rail, on the far side of the device from the channel:
+        # (net, layer, x0, x1, y0); each runs from y0 outwards (up, in device coordinates) to the rail
+        self.rail_pins: list[tuple[str, tuple[int, int], int, int, int]] = []
+        body_rail = rail_net is not None and b_net == rail_net
+        src_rail = rail_net is not None and s_net == rail_net
+        diode = d_net == g_net
         g = geom
         r = g.ring
 
@@ -169,7 +188,7 @@ class Wired:
         first_x0 = strips[0].x0 - (STRIP_W - strips[0].w) // 2
         last_x1 = strips[-1].x1 + (STRIP_W - strips[-1].w) // 2
         split = g.sy1 - g.sy0 >= 1500
-        self.y_exit = r.y0 - 1300
+        self.y_exit = r.y0 - EXIT_ZONE
         bb = g.bbox
         if ring_net:  # the n-well ring's centre line lies RING_GAP + half its well outside the device
             ring_c = [bb.left - RING_GAP - NRING_HALF, bb.bottom - RING_GAP - NRING_HALF,
@@ -203,15 +222,18 @@ class Wired:
             mid = (g.sy0 + g.sy1) // 2
             d_y0, d_y1 = mid + 150, g.sy1
             s_y0, s_y1 = g.sy0, mid - 150
+            if src_rail:  # source to the rail on the far side: drain half next to the channel
+                d_y0, d_y1, s_y0, s_y1 = s_y0, s_y1, d_y0, d_y1
             for s in s_strips:
                 cx = (s.x0 + s.x1) // 2
                 vias(cx - STRIP_W // 2 + 55 - VIA_ENC, s_y0, cx + STRIP_W // 2 - 55 + VIA_ENC, s_y1)
             sp_x0 = min(first_x0, scol[0])
             sp_x1 = max(last_x1, scol[1])
             add(M2, sp_x0, s_y0, sp_x1, s_y1)                 # source plate
-            add(M2, scol[0], self.y_exit, scol[1], s_y0)      # source column (met2)
-            add(M1, scol[0], self.y_exit, scol[1], vz_top)
-            vias(scol[0], self.y_exit, scol[1], vz_top)
+            if not src_rail:
+                add(M2, scol[0], self.y_exit, scol[1], s_y0)  # source column (met2)
+                add(M1, scol[0], self.y_exit, scol[1], vz_top)
+                vias(scol[0], self.y_exit, scol[1], vz_top)
             s_right = sp_x1
         else:
             yc = (g.sy0 + g.sy1) // 2
@@ -228,7 +250,8 @@ class Wired:
             add(M1, bx0, bar_y0, bx1, bar_y1)                  # source bar (met1)
             add(M1, scol[0], self.y_exit, scol[1], bar_y0)     # source column (met1)
             s_right = bx1
-        self.exits.append((s_net, scol[0], scol[1]))
+        if not src_rail:
+            self.exits.append((s_net, scol[0], scol[1]))
 
         # drain: via1 on each drain strip, met2 plate, met2 column down the left side
         for s in d_strips:
@@ -245,13 +268,23 @@ class Wired:
         vias(dcol[0], self.y_exit, dcol[1], vz_top)
         self.exits.append((d_net, dcol[0], dcol[1]))
 
-        # body: mcon pad on the ring's bottom side, met1 column down
-        by0, by1 = r.y0, r.y0 + RING_W
-        bx0, bx1 = bcol
-        for c in via_array(bx0, by0, bx1, by1, MCON_W, MCON_S, M1_ENC_MCON_END, 0):
-            self.shapes.append((MCON, c))
-        add(M1, bx0, self.y_exit, bx1, by1 + M1_ENC_MCON)
-        self.exits.append((b_net, bx0, bx1))
+        # body: mcon pad on the ring's bottom side, met1 column down; or, when the body is the
+        # row's rail net, a pad on the ring's top side and a met1 strap up to the rail
+        if body_rail:
+            by0, by1 = r.y1 - RING_W, r.y1
+            bx0 = max(r.x0 + 300, (r.x0 + r.x1) // 2 - COL_MIN // 2 - 600)
+            bx1 = bx0 + COL_MIN
+            for c in via_array(bx0, by0, bx1, by1, MCON_W, MCON_S, M1_ENC_MCON_END, 0):
+                self.shapes.append((MCON, c))
+            add(M1, bx0, by0 - M1_ENC_MCON, bx1, by1)
+            self.rail_pins.append((b_net, M1, bx0, bx1, by0 - M1_ENC_MCON))
+        else:
+            by0, by1 = r.y0, r.y0 + RING_W
+            bx0, bx1 = bcol
+            for c in via_array(bx0, by0, bx1, by1, MCON_W, MCON_S, M1_ENC_MCON_END, 0):
+                self.shapes.append((MCON, c))
+            add(M1, bx0, self.y_exit, bx1, by1 + M1_ENC_MCON)
+            self.exits.append((b_net, bx0, bx1))
 
         # gate: met1 bar over the top gate contacts, met1 column down the right side
         gx0 = max(scol[1], last_x1, s_right) + (SP_WIDE if ws > 3000 else SP)
@@ -259,8 +292,34 @@ class Wired:
         gy0 = min(b.y0 for b in g.gates)
         gy1 = max(b.y1 for b in g.gates)
         add(M1, g.gates[0].x0, gy0, gcol[1], gy1)
-        add(M1, gcol[0], self.y_exit, gcol[1], gy1)
-        self.exits.append((g_net, gcol[0], gcol[1]))
+        if diode and not (split and not src_rail):
+            # diode-connected: gate column joins the drain column by a met2 bridge across the
+            # exit zone (above a source foot), so that one column leaves the device (not where a
+            # met2 source column would lie in the bridge's way)
+            jy0 = self.y_exit + COL_MIN + SP + 40
+            jy1 = jy0 + COL_MIN
+            add(M2, dcol[0], jy0, gcol[1], jy1)
+            vias(gcol[0], jy0, gcol[1], jy1)
+            add(M1, gcol[0], jy0, gcol[1], gy1)
+        else:
+            add(M1, gcol[0], self.y_exit, gcol[1], gy1)
+            self.exits.append((g_net, gcol[0], gcol[1]))
+
+        if src_rail:
+            # source on the row's rail net: met2 riser right of the gate column, out to the rail;
+            # fed by the source plate (split) or by a met2 foot from the source column
+            sp_r = SP_WIDE if ws > 3000 else SP
+            rx0 = gcol[1] + sp_r
+            rx1 = rx0 + ws
+            if split:
+                add(M2, s_right - 10, s_y0, rx1, s_y1)
+                ry0 = s_y0
+            else:
+                add(M2, scol[0], self.y_exit, rx1, self.y_exit + COL_MIN)
+                vias(scol[0], self.y_exit, scol[1], self.y_exit + COL_MIN)
+                ry0 = self.y_exit
+            add(M2, rx0, ry0, rx1, max(bb.top, r.y1))
+            self.rail_pins.append((s_net, M2, rx0, rx1, ry0))
 
         if ring_net:
             # second ring, of the opposite type: HV n-tap in an n-well tied to ring_net, around
@@ -283,6 +342,15 @@ class Wired:
         for (n1, a0, a1), (n2, b0, b1) in zip(self.exits, self.exits[1:]):
             if b0 - a1 < SP:
                 raise LayoutFault(f"{self.name}: exits of {n1} and {n2} closer than {SP} nm")
+        self.flip = False
+
+    def flipped(self):
+        """Mirror left to right: exits and extent as placed (shapes and rail_pins stay as drawn;
+        the placement's transformation mirrors them)."""
+        self.flip = True
+        self.exits = sorted(((n, -b, -a) for n, a, b in self.exits), key=lambda e: e[1])
+        self.x0, self.x1 = -self.x1, -self.x0
+        return self
 
 
     def _nring(self, x0, y0, x1, y1):
@@ -306,6 +374,17 @@ class Wired:
                     self.shapes.append((LICON, Box(b + c.y0, c.x0, b + c.y1, c.x1)))
 
 
+class Feed:
+    """A feed-through in a row: one met1 column from the channel to the row's rail net."""
+
+    def __init__(self, name: str, net: str, width: int):
+        self.name = name
+        self.shapes: list[tuple[tuple[int, int], Box]] = []
+        self.exits = [(net, 0, width)]
+        self.rail_pins = [(net, M1, 0, width, 0)]
+        self.y_exit, self.x0, self.x1, self.y1, self.ys0 = 0, 0, width, 0, 0
+
+
 # ---------------------------------------------------------------- the cell
 
 def load_floorplan(path: Path, devices: list[dict]) -> dict:
@@ -317,7 +396,12 @@ def load_floorplan(path: Path, devices: list[dict]) -> dict:
         raise LayoutFault(f"{path}: {exc}") from None
     names = [d["name"] for d in devices]
     rows = {"above": list(fp.get("above", [])), "below": list(fp.get("below", []))}
-    listed = [n for r in rows.values() for n in r if n != "*"]
+    rails = dict(fp.get("rails", {}))
+    for key, r in rows.items():
+        for n in r:
+            if n.startswith("feed:") and n[5:] != rails.get(key):
+                raise LayoutFault(f"{path}: {n} in row {key}, whose rail net is '{rails.get(key, '')}'")
+    listed = [n for r in rows.values() for n in r if n != "*" and not n.startswith("feed:")]
     for n in listed:
         if n not in names:
             raise LayoutFault(f"{path}: instance {n} is not in the netlist")
@@ -338,7 +422,21 @@ def load_floorplan(path: Path, devices: list[dict]) -> dict:
     nets = {net for d in devices for net in d["nets"]}
     if rings and fp.get("ring_net") not in nets:
         raise LayoutFault(f"{path}: ring_net '{fp.get('ring_net', '')}' is no net of the cell")
+    nets_all = {net for d in devices for net in d["nets"]}
+    for key, net in rails.items():
+        if key not in rows or net not in nets_all:
+            raise LayoutFault(f"{path}: rail '{key} = {net}' names no row or no net of the cell")
+    align = dict(fp.get("align", {}))
+    for n, m in align.items():   # NAME = "OTHER" or "OTHER:NET" (OTHER's column of NET)
+        if not (n in rows["below"] or n.split("#")[0] in rows["below"]) or m.split(":")[0] not in rows["above"]:
+            raise LayoutFault(f"{path}: align {n} = {m}: {n} must be below, {m.split(':')[0]} above")
     return {"rows": rows, "gap": snap(float(fp.get("gap", 2.0)) * 1000),
+            "rails": rails, "first": list(fp.get("first", [])), "rail_w": snap(float(fp.get("rail_w", 1.0)) * 1000), "align": align,
+            "flip": list(fp.get("flip", [])), "guard": list(fp.get("guard", [])),
+            "guard_sp": snap(float(fp.get("guard_sp", 0.3)) * 1000),
+            "max_shift": snap(float(fp.get("max_shift", 2.0)) * 1000),
+            "feed_w": snap(float(fp.get("feed_w", 0.5)) * 1000),
+            "min_channel": snap(float(fp.get("min_channel", 1.0)) * 1000),
             "wide": {k: snap(float(v) * 1000) for k, v in fp.get("wide", {}).items()},
             "rings": list(fp.get("rings", [])), "ring_net": fp.get("ring_net", ""),
             "gap_wells": snap(float(fp.get("gap_wells", 2.0)) * 1000),
@@ -375,11 +473,31 @@ def build(cell_json: Path, floorplan: Path, devdir: Path, out: Path) -> dict:
         return layout.layer(*spec)
 
     by_name = {d["name"]: d for d in devices}
-    wired: dict[str, Wired] = {}
-    for d in devices:
-        g = geoms[d["cell"]["cell"]]
-        ring = fp["ring_net"] if d["name"] in fp["rings"] else None
-        wired[d["name"]] = Wired(d, g, fp["wide"], d["w"] * d["m"] >= fp["wide_min_w"], ring)
+    wired: dict[str, Wired | Feed] = {}
+    for side in ("below", "above"):
+        rail = fp["rails"].get(side)
+        for n in fp["rows"][side]:
+            if n.startswith("feed:"):
+                k = sum(1 for m in wired if m.startswith(n))
+                name = f"{n}#{k}"
+                wired[name] = Feed(name, n[5:], fp["feed_w"])
+                continue
+            d = by_name[n]
+            g = geoms[d["cell"]["cell"]]
+            ring = fp["ring_net"] if n in fp["rings"] else None
+            wired[n] = Wired(d, g, fp["wide"], d["w"] * d["m"] >= fp["wide_min_w"], ring, rail)
+            if n in fp["flip"]:
+                wired[n].flipped()
+    row_names = {"below": [], "above": []}
+    for side in ("below", "above"):
+        seen: dict[str, int] = {}
+        for n in fp["rows"][side]:
+            if n.startswith("feed:"):
+                k = seen.get(n, 0)
+                seen[n] = k + 1
+                row_names[side].append(f"{n}#{k}")
+            else:
+                row_names[side].append(n)
 
     nets = []
     for d in devices:
@@ -393,7 +511,7 @@ def build(cell_json: Path, floorplan: Path, devdir: Path, out: Path) -> dict:
     # x placement, row by row. A column from above may share x with one from below only if
     # the above one's net can lie on a higher track: that order is a vertical constraint
     # (above net over below net), and the constraints must stay free of cycles.
-    xplace: list[tuple[Wired, int, str]] = []
+    xplace: list[tuple[Wired | Feed, int, str]] = []
     stubs: list[tuple[str, int, int, str, str]] = []  # net, x0, x1, side, instance
     over: dict[str, set[str]] = {n: set() for n in nets}  # net -> nets that must lie below it
 
@@ -411,15 +529,25 @@ def build(cell_json: Path, floorplan: Path, devdir: Path, out: Path) -> dict:
     kind = {d["name"]: d["cell"]["model"] for d in devices}
 
     def has_well(name):  # an n-well at the cell's edge: a PMOS, or a device in a second ring
-        return "pfet" in kind[name] or name in fp["rings"]
+        return name in kind and ("pfet" in kind[name] or name in fp["rings"])
     row_len = {}
-    for side in ("below", "above"):
+    prio = {n: i for i, n in enumerate(fp["first"])}
+    left: dict[str, int] = {}
+    col: dict[tuple[str, str], int] = {}   # (instance, net) -> x of that exit column
+    for side in ("above", "below"):
         x = 0
         prev = None
-        for n in fp["rows"][side]:
+        for n in row_names[side]:
             w = wired[n]
             wells = prev is not None and has_well(prev) and has_well(n)
             tx = snap(x + (fp["gap_wells"] if wells else fp["gap"] if prev else 0) - w.x0)
+            if n in fp["align"]:
+                m = fp["align"][n]
+                if ":" in m:   # this item's first column over OTHER's column of NET
+                    tx = max(tx, col[tuple(m.split(":"))] - w.exits[0][1])
+                else:          # this item's left edge under OTHER's
+                    tx = max(tx, left[m] - w.x0)
+            tx_first = tx
             while True:
                 mine = [(net, a + tx, b + tx) for net, a, b in w.exits]
                 new_edges = set()
@@ -432,6 +560,9 @@ def build(cell_json: Path, floorplan: Path, devdir: Path, out: Path) -> dict:
                             new_edges.add((net, net2) if side == "above" else (net2, net))
                         elif not (a < b2 and b > a2):
                             ok = False  # same net, too close to merge cleanly
+                if ok and tx - tx_first < fp["max_shift"]:
+                    # a net of `first` forced under a later one: try a little further right
+                    ok = not any(lo in prio and prio[lo] < prio.get(hi, len(prio)) for hi, lo in new_edges)
                 trial = {k: set(v) for k, v in over.items()}
                 for hi, lo in (new_edges if ok else ()):
                     if reaches(trial, lo, hi):
@@ -443,91 +574,191 @@ def build(cell_json: Path, floorplan: Path, devdir: Path, out: Path) -> dict:
                 tx += 250
             over = trial
             xplace.append((w, tx, side))
+            left[n] = tx + w.x0
             for net, a, b in mine:
                 stubs.append((net, a, b, side, n))
+                col.setdefault((n, net), a)
             x = tx + w.x1
             prev = n
         row_len[side] = x
 
     # channel tracks (met2): constrained left-edge packing, lanes from the top down; a net
     # goes into a lane once every net that must lie above it has a lane; nets with disjoint
-    # spans share a lane; wide nets get lanes of their own
+    # spans share a lane. A net of [wide] that has a wide column in the channel gets a lane of
+    # its own, the track's width over its wide columns and an ordinary track elsewhere.
+    track_w = max(fp["track"], COL_MIN)
     span: dict[str, list[int]] = {}
     for net, a, b, side, _ in stubs:
         s = span.setdefault(net, [a, b])
         s[0], s[1] = min(s[0], a), max(s[1], b)
-    x_min = min(a for a, _ in span.values())
-    for net in nets:
-        a, b = span.get(net, [x_min, x_min])
+    # a net whose columns from both rows all stand on one x (a feed under its one column from
+    # above) needs no track: one met1 column crosses the channel
+    straight: set[str] = set()
+    for net in span:
+        cs = [(a, b, side) for n2, a, b, side, _ in stubs if n2 == net]
+        if ({c[2] for c in cs} == {"above", "below"} and len({(a, b) for a, b, _ in cs}) == 1):
+            straight.add(net)
+    for net in straight:
+        del span[net]
+    routed = [n for n in nets if n in span]
+    for net in routed:
+        a, b = span[net]
         span[net] = [a, max(b, a + 2000)]
+    wide_seg: dict[str, list[int]] = {}
+    for net, a, b, side, _ in stubs:
+        if net in fp["wide"] and b - a > COL_MIN:
+            ws_ = wide_seg.setdefault(net, [a, b])
+            ws_[0], ws_[1] = min(ws_[0], a), max(ws_[1], b)
     above_of: dict[str, set[str]] = {n: set() for n in nets}
     for hi, los in over.items():
         for lo in los:
             above_of[lo].add(hi)
     lanes: list[dict] = []
-    done: set[str] = set()
+    done: set[str] = set(n for n in nets if n not in span)
     while len(done) < len(nets):
-        ready = sorted((n for n in nets if n not in done and above_of[n] <= done), key=lambda n: span[n][0])
+        ready = sorted((n for n in nets if n not in done and above_of[n] <= done),
+                       key=lambda n: (prio.get(n, len(prio)), span[n][0]))
         if not ready:
             raise LayoutFault("vertical constraints of the channel form a cycle")
-        wide = [n for n in ready if n in fp["wide"]]
+        wide = [n for n in ready if n in wide_seg]
         if wide and len(wide) == len(ready):
             lanes.append({"w": fp["wide"][wide[0]], "nets": [wide[0]], "wide": True})
             done.add(wide[0])
             continue
-        lane = {"w": max(fp["track"], COL_MIN), "nets": [], "wide": False}
-        end = None
+        lane = {"w": track_w, "nets": [], "wide": False}
+        taken: list[list[int]] = []
         for n in ready:
-            if n in fp["wide"]:
+            if n in wide_seg:
                 continue
-            if end is None or span[n][0] >= end + SP_WIDE:
+            a, b = span[n]
+            if all(a >= e + SP_WIDE or b + SP_WIDE <= s0 for s0, e in taken):
                 lane["nets"].append(n)
-                end = span[n][1]
+                taken.append([a, b])
         lanes.append(lane)
         done.update(lane["nets"])
-    tracks: dict[str, tuple[int, int]] = {}
+    tracks: dict[str, tuple[int, int]] = {}       # narrow track: y0, y1
+    boxes: list[tuple[str, Box]] = []             # every track shape
     y = 0
-    prev_wide = True
+    prev_wide = False
+    prev_guard = False
     for lane in lanes:
-        y -= SP_WIDE if (lane["wide"] or prev_wide) else SP
+        guard = any(n in fp["guard"] for n in lane["nets"])
+        y -= max(SP_WIDE if (lane["wide"] or prev_wide) else SP,
+                 fp["guard_sp"] if (guard or prev_guard) and lane is not lanes[0] else 0)
+        prev_guard = guard
         for net in lane["nets"]:
-            tracks[net] = (y - lane["w"], y)
+            a, b = span[net]
+            tracks[net] = (y - track_w, y)
+            boxes.append((net, Box(a, y - track_w, b, y)))
+            if net in wide_seg:
+                boxes.append((net, Box(wide_seg[net][0], y - lane["w"], wide_seg[net][1], y)))
         y -= lane["w"]
         prev_wide = lane["wide"]
-    ch_bottom = y - SP_WIDE  # the channel spans [ch_bottom, 0]
-    print(f"place_route: channel of {len(lanes)} lanes for {len(nets)} nets, {-ch_bottom / 1000:.2f} um high",
-          flush=True)
+    ch_bottom = y - SP_WIDE
+    print(f"place_route: channel of {len(lanes)} lanes for {len(routed)} nets, {-ch_bottom / 1000:.2f} um at "
+          f"its deepest", flush=True)
 
-    placed: list[tuple[Wired, db.Trans, bool]] = []
+    def land(net, a, b):  # the track shape a column lands on: y0, y1
+        ws_ = wide_seg.get(net)
+        ty0, ty1 = tracks[net]
+        if ws_ and a >= ws_[0] and b <= ws_[1]:
+            return ty1 - fp["wide"][net], ty1
+        return ty0, ty1
+
+    # rows: above as drawn with exits at y = 0; below mirrored, each device as high as the
+    # tracks over its width allow (the channel is only as deep as its lanes are, locally)
+    placed: list[tuple[Wired | Feed, db.Trans, bool]] = []
     for w, tx, side in xplace:
-        if side == "above":   # as drawn, exits down at y = 0
-            t = db.Trans(0, False, tx, -w.y_exit)
-        else:                 # mirrored, exits up at y = ch_bottom
-            t = db.Trans(db.Trans.M0, tx, ch_bottom + w.y_exit)
+        flip = getattr(w, "flip", False)
+        if side == "above":
+            t = db.Trans(db.Trans.M90 if flip else db.Trans.R0, tx, -w.y_exit)
+        else:
+            x0, x1 = tx + w.x0 - SP_WIDE, tx + w.x1 + SP_WIDE
+            edge = -fp["min_channel"]
+            for net, bx in boxes:
+                if bx.x0 < x1 and bx.x1 > x0:
+                    edge = min(edge, bx.y0 - (SP_WIDE if bx.h > 3000 else SP))
+            for net, a, b, s2, _ in stubs:   # stubs from above reach down to their tracks
+                if s2 == "above" and a < x1 and b > x0 and net not in straight:
+                    edge = min(edge, land(net, a, b)[0] - SP_WIDE)
+            t = db.Trans(db.Trans.R180 if flip else db.Trans.M0, tx, edge + w.y_exit)
+            w.edge = edge
         placed.append((w, t, side == "below"))
 
     # draw devices and their wiring, one wrapper cell per instance
     for w, t, mirrored in placed:
+        if isinstance(w, Feed):
+            continue
         wc = layout.create_cell(f"{top_name}_{w.name}")
         wc.insert(db.CellInstArray(w.geom.cell.cell_index(), db.Trans()))
         for layer, b in w.shapes:
             wc.shapes(L(layer)).insert(b.db())
         top.insert(db.CellInstArray(wc.cell_index(), t))
-    print(f"place_route: placed {len(placed)} devices ({len(fp['rows']['above'])} above the channel in "
-          f"{row_len.get('above', 0) / 1000:.1f} um, {len(fp['rows']['below'])} below in "
+    n_dev = sum(1 for w, _, _ in placed if not isinstance(w, Feed))
+    print(f"place_route: placed {n_dev} devices ({len(row_names['above'])} items above the channel in "
+          f"{row_len.get('above', 0) / 1000:.1f} um, {len(row_names['below'])} below in "
           f"{row_len.get('below', 0) / 1000:.1f} um)", flush=True)
 
+    # rails: one per row that names one, beyond the row's far edge, on met1 and met2
+    rail_box: dict[str, Box] = {}
+    for side, net in fp["rails"].items():
+        ext = []
+        for w, t, mirrored in placed:
+            if (side == "below") != mirrored:
+                continue
+            for yy in (w.y1, w.ys0):
+                ext.append(t.trans(db.Point(0, yy)).y)
+        if not ext:
+            continue
+        xs = [t.disp.x + w.x0 for w, t, m in placed] + [t.disp.x + w.x1 for w, t, m in placed]
+        if side == "above":
+            y0 = max(ext) + SP_WIDE
+            rb = Box(min(xs), y0, max(xs), y0 + fp["rail_w"])
+        else:
+            y1 = min(ext) - SP_WIDE
+            rb = Box(min(xs), y1 - fp["rail_w"], max(xs), y1)
+        rail_box[net] = rb
+        for layer in (M1, M2):
+            top.shapes(L(layer)).insert(rb.db())
+        for c in via_array(rb.x0, rb.y0, rb.x1, rb.y1):
+            top.shapes(L(VIA1)).insert(c.db())
+    rail_land: list[tuple[str, int, int, str]] = []   # net, x0, x1, instance
+    rail_pad: dict[tuple[str, int, int], Box] = {}
+    for w, t, mirrored in placed:
+        for net, layer, a, b, y0 in w.rail_pins:
+            rb = rail_box.get(net)
+            if rb is None:
+                raise LayoutFault(f"{w.name}: strap to a rail of {net}, which has none")
+            p = t.trans(db.Point(a, y0))
+            q = t.trans(db.Point(b, y0))
+            xa, xb = min(p.x, q.x), max(p.x, q.x)
+            if mirrored:
+                top.shapes(L(layer)).insert(db.Box(xa, rb.y0, xb, p.y))
+            else:
+                top.shapes(L(layer)).insert(db.Box(xa, p.y, xb, rb.y1))
+            if layer == M2 and xb - xa > 3000:   # a wide riser: its pin is its square end on the rail
+                pad = (Box(xa, rb.y0, xb, min(p.y, rb.y0 + xb - xa)) if mirrored
+                       else Box(xa, max(p.y, rb.y1 - (xb - xa)), xb, rb.y1))
+                rail_pad[(net, xa, xb)] = pad
+            rail_land.append((net, xa, xb, w.name))
+
     # channel: met1 stubs to their net's track, via1 arrays, met2 tracks
+    edge_of = {w.name: getattr(w, "edge", 0) for w, _, _ in placed}
     landing: dict[str, list[list[int]]] = {}
-    for net, a, b, side, _ in stubs:
-        ty0, ty1 = tracks[net]
+    for net, a, b, side, inst in stubs:
+        if net in straight:
+            if side == "below":
+                top.shapes(L(M1)).insert(db.Box(a, edge_of[inst], b, 0))
+            continue
+        ty0, ty1 = land(net, a, b)
         if side == "above":
             top.shapes(L(M1)).insert(db.Box(a, ty0, b, 0))
         else:
-            top.shapes(L(M1)).insert(db.Box(a, ch_bottom, b, ty1))
+            top.shapes(L(M1)).insert(db.Box(a, edge_of[inst], b, ty1))
         landing.setdefault(net, []).append([a, b])
     for net, spans in landing.items():  # stubs of one net from both sides may overlap: one array each
-        ty0, ty1 = tracks[net]
+        if net in straight:
+            continue
         merged: list[list[int]] = []
         for a, b in sorted(spans):
             if merged and a <= merged[-1][1]:
@@ -535,23 +766,32 @@ def build(cell_json: Path, floorplan: Path, devdir: Path, out: Path) -> dict:
             else:
                 merged.append([a, b])
         for a, b in merged:
+            ty0, ty1 = land(net, a, b)
             for c in via_array(a, ty0, b, ty1):
                 top.shapes(L(VIA1)).insert(c.db())
-    for net, (ty0, ty1) in tracks.items():
-        a, b = span[net]
-        top.shapes(L(M2)).insert(db.Box(a, ty0, b, ty1))
-    # labels and pins: on the port's track, where the widest device on that net meets it
+    for net, bx in boxes:
+        top.shapes(L(M2)).insert(bx.db())
+    # labels and pins: on the port's track, where the widest device on that net meets it; a
+    # rail net's on its rail, where the widest device's strap lands
     size = {d["name"]: d["w"] * d["m"] for d in devices}
     for p in data["ports"]:
-        ty0, ty1 = tracks[p]
-        on = [(size[i], -a, a, b) for net, a, b, _, i in stubs if net == p]
-        if on:
+        if p in rail_box:
+            rb = rail_box[p]
+            on = [(size.get(i, 0), b - a, -a, a, b) for net, a, b, i in rail_land if net == p]
+            _, _, _, a, b = max(on)
+            ty0, ty1 = rb.y0, rb.y1
+            if (p, a, b) in rail_pad:
+                ty0, ty1 = rail_pad[(p, a, b)].y0, rail_pad[(p, a, b)].y1
+        elif p in tracks:
+            on = [(size[i], -a, a, b) for net, a, b, _, i in stubs if net == p and i in size]
             _, _, a, b = max(on)
+            ty0, ty1 = land(p, a, b)
         else:
-            a, b = span[p][0], span[p][0] + 1000
+            raise LayoutFault(f"port {p} reaches neither a track nor a rail")
         top.shapes(L(M2_PIN)).insert(db.Box(a, ty0, b, ty1))
         top.shapes(L(M2_LABEL)).insert(db.Text(p, db.Trans((a + b) // 2, (ty0 + ty1) // 2)))
-    print(f"place_route: routed {len(tracks)} nets on met1/met2, labelled {len(data['ports'])} ports", flush=True)
+    print(f"place_route: routed {len(tracks)} nets on met1/met2, {len(rail_box)} rails, labelled "
+          f"{len(data['ports'])} ports", flush=True)
 
     bb = top.bbox()
     out.parent.mkdir(parents=True, exist_ok=True)

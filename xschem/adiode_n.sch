@@ -8,7 +8,7 @@ T {adiode_n: ground-referred active diode D2 of flip_rect (architecture 3.1). Pa
 comparator COM_N sensing B against VSS with a preset offset (it releases at B about -11 to -29 mV over corners, before the current reverses), Schmitt trigger, drivers.
 EN = 1: bias on, the diode works; EN = 0: bias off, o1 high, st low, gd = gf = ON = 0 (idle, R8). FEN = 1 enables the flip segment. ON = 1 while the diode conducts.
 Supplied from VRECT. Devices nfet_g5v0d10v5 and pfet_g5v0d10v5 only. Hand-sized; the sizer re-sizes W/L later.} -300 -400 0 0 0.4 0.4 {}
-T {1. Bias: PMOS beta multiplier (MP2/MP1 = 4), PMOS resistor MR1-2 on while EN is high} 0 -120 0 0 0.4 0.4 {}
+T {1. Bias: PMOS beta multiplier (MP2/MP1 = 8), PMOS resistor MR1-3 on while EN is high} 0 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 60 0 0 0 {name=MR1
 W=0.42
 L=18
@@ -31,8 +31,20 @@ spiceprefix=X
 }
 C {lab_pin.sym} 340 -30 0 1 {name=l5 sig_type=std_logic lab=r1}
 C {lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 340 30 0 1 {name=l7 sig_type=std_logic lab=rs}
+C {lab_pin.sym} 340 30 0 1 {name=l7 sig_type=std_logic lab=r2}
 C {lab_pin.sym} 340 0 0 1 {name=l8 sig_type=std_logic lab=VRECT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 580 400 0 0 {name=MR3
+W=0.42
+L=18
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 600 370 0 1 {name=l209 sig_type=std_logic lab=r2}
+C {lab_pin.sym} 560 400 0 0 {name=l210 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 600 430 0 1 {name=l211 sig_type=std_logic lab=rs}
+C {lab_pin.sym} 600 400 0 1 {name=l212 sig_type=std_logic lab=VRECT}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 580 0 0 0 {name=MP1
 W=1
 L=2
@@ -46,9 +58,9 @@ C {lab_pin.sym} 560 0 0 0 {name=l10 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 600 30 0 1 {name=l11 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 600 0 0 1 {name=l12 sig_type=std_logic lab=VRECT}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 60 200 0 0 {name=MP2
-W=4
+W=8
 L=2
-nf=4
+nf=8
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X

@@ -13,7 +13,7 @@ tracked in docs/review.md; measured costs of each run are in docs/budget.md.
 
 | cell | what | state |
 |---|---|---|
-| adiode_n | ground-referred active diode: comparator COM_N with a preset offset, Schmitt trigger, drivers, NMOS pass device in two segments (delivery 10 um, flip 300 um at L 0.5 um), bias enable | schematic, layout from source, cmp bench |
+| adiode_n | ground-referred active diode: common-gate comparator COM_N with a preset offset, starved Schmitt trigger, drivers, NMOS pass device in two segments (delivery 10 um, flip 300 um at L 0.5 um), bias enable (EN) and flip enable (FEN) | xschem schematic and symbol; layout built from source, clean in signoff's drc, lvs and pex; cmp bench (benches/cmp.sp) on the extracted netlist at five corners and 30 mismatch samples |
 
 Everything not built or not met yet is listed, a row each with its reason, in signoff/pending.
 
@@ -41,7 +41,8 @@ Other targets: `make netlists`, `make layouts`, `make signoff`, `make clean`.
 ## Layout of the repository
 
     spec/       source cases          xschem/   schematics and symbols
-    src/timflip the package           benches/  ngspice decks (cmp; review decks in benches/review)
+    src/timflip the package           benches/  ngspice decks: cmp; benches/review holds review decks
+                                                on ideal elements, which sign off nothing
     layout/     Magic Tcl, klayout.db scripts and floorplans, one per cell
     signoff/    rectifier.toml, rectifier.limits.toml (a copy of the locked specification), pending
     docs/       review.md, budget.md   tests/    pytest; cases/ (own inputs), fixtures/, faults/
