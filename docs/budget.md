@@ -47,9 +47,10 @@ runs.
 
 ## CI
 
-Whole `.ci/run` on a clean clone with an empty HOME: see the last table row, filled by the run that
-closed the issue that wrote this page.
+| what | wall | CPU-s | run |
+|---|---|---|---|
+| `bash .ci/run` whole: venv, pytest (25 tests, 21 s), netlist and layout build, `signoff run` | 630 s (10.5 min) | 1,199 | clean clone of commit b542912 in /tmp/fresh, empty HOME, 2 cores: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`; exit 0, SIGNOFF OPEN |
+| of which `signoff run`'s spec check | 589 s | | same run |
 
-| what | wall | where |
-|---|---|---|
-| `bash .ci/run`, clean clone, empty HOME, 2 cores (`taskset -c 0,1`) | CI_WALL | CI_WHERE |
+Against the plan's 60 minutes for CI and 40 for signoff on 2 cores: 10.5 minutes now, with one
+cell and one bench; the cmp bench takes most of it (above).
