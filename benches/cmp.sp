@@ -10,10 +10,10 @@
 *
 * DUT: xdut B EN FEN ON VRECT 0 adiode_n, fed from {vdd}. Ideal sources on B, EN, FEN; logic high = VRECT.
 * The comparator's bias starts on EN's rising edge: every transient starts with EN = 0 (operating point)
-* and raises EN at 2 us (10 ns edge). Bias settling (first netlist, 17:08): iq settles within 5 us of
-* the edge (tt); delays with the first B step 5, 10 or 20 us after the edge agree within 0.03 ns
-* (ss_cold, ss_hot, ff_hot; 3.7 and 1.7 V); not repeated on the 18:21 netlist, where the iq settle check
-* of every run passes. The ramp starts 20 us after the edge, the steps 10 us after it, the iq means 20 us after it.
+* and raises EN at 2 us (10 ns edge). Bias settling, studied on adiode_n's first drawing (commit 954bfd5):
+* iq settled within 5 us of the edge (tt); delays with the first B step 5, 10 or 20 us after the edge
+* agreed within 0.03 ns (ss_cold, ss_hot, ff_hot; 3.7 and 1.7 V). Not repeated on later drawings; on
+* them the iq settle check of every run passes. The ramp starts 20 us after the edge, the steps 10 us after it, the iq means 20 us after it.
 * Bias alive: before the ramp, B pulses to -60 mV for 2 us (10 us after the edge) and gd must follow;
 * the iq run ends with B at trip_on - 50 mV and ON must be high. Else the run fails (see below).
 *
@@ -39,14 +39,14 @@
 * 2. fine, corner's vdd: 0.0125 mV/us (0.006 mV of B a step) through a window from 4 mV before to 1 mV
 *    past each coarse trip, entered at 1 mV/us from the side that sets the right state; gd must be in
 *    the right state at both ends of each window, else the run fails.
-* Ramp-rate study on the 18:21 netlist (build/bench_cmp/explore/rr4_*, ss_cold and ss_hot, 3.7 and
-* 5.0 V, 0.1 to 0.0125 mV/us): each halving of the rate moves a trip point by 0.63 to 0.68 of the
+* Ramp-rate study on the second drawing (commit f763acd; ss_cold and ss_hot, 3.7 and 5.0 V, 0.1 to
+* 0.0125 mV/us; its run folders were not kept): each halving of the rate moves a trip point by 0.63 to 0.68 of the
 * previous move; extrapolated to zero rate the lag at 0.0125 mV/us is at most 0.22 mV (ss_cold 3.7 V
 * turn-on, ss_hot 3.7 V turn-off), under 0.5 mV. At 0.05 mV/us it would be 0.48 to 0.54 mV.
-* Delay steps: max step 2 ns. Study on the first netlist (17:08; build/bench_cmp/explore/tm_*, tt):
+* Delay steps: max step 2 ns. Study on the first drawing (commit 954bfd5, tt; run folders not kept):
 * worst gate, off edge 3.7 V 230.6 / 235.3 / 236.4 / 236.9 ns and on edge 1.7 V 105.2 / 119.1 / 118.6 /
 * 118.6 ns at max step 20 / 5 / 2 / 0.5 ns: 2 ns within 0.5 % of converged, 20 ns 11 % short.
-* Not repeated on the 18:21 netlist, whose gate edges are slower.
+* Not repeated on later drawings, whose gate edges are slower.
 *
 * A check that can't run fails: every meas starts from a sentinel (1e99); a failed meas, a gate in the
 * wrong state before or after an edge or a window, a negative delay, an iq that has not settled (the
@@ -55,7 +55,7 @@
 * switches prints 'cmp: error: ...', leaves the figures of that part and those that depend on it
 * unprinted and ends ngspice with exit code 1.
 * Cost: one operating point and six transients (coarse ramp, fine ramp, steps, iq at vdd; coarse ramp,
-* steps at 1.7 V); 11 to 20 CPU-s a run at the five corners (schematic, 18:21 netlist).
+* steps at 1.7 V); 26 to 33 CPU-s a run on the extracted netlist of commit b542912 (docs/budget.md).
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlist/adiode_n.spice
@@ -65,11 +65,11 @@
 Vdd   VRECT 0 {vdd}
 * EN and FEN: ideal logic drivers at VRECT, v(VRECT) times a unit waveform (enu, fenu). enu rises at 2 us
 * in 10 ns, with a corner every 0.2 ns to 2.030 us and every 1 ns to 2.060 us: each corner is a
-* breakpoint, so the simulator resolves the bias kick (a pulse of a few ns during EN's edge). Without
-* them, on the first netlist (17:08, start-up by a kick), ff_cold (3.7 and 5.0 V) and mismatch sample 22
-* (tt, 3.7 V) missed the kick with the ramp's long steps and the bias only crept up by leakage; with
-* 0.2 ns steps they start (build/bench_cmp/explore/kick*.sp, build/bench_cmp/diag22). Kept for any
-* start-up that acts on EN's edge; it costs about 300 time points.
+* breakpoint, so the simulator resolves what happens during EN's edge. The first drawing (commit
+* 954bfd5) started its bias by a pulse of a few ns on that edge, which ff_cold and one mismatch sample
+* missed with long time steps; the current drawing starts it by sensing the bias (node run) and needs
+* no such pulse. The breakpoints are kept for any start-up that acts on EN's edge; they cost about
+* 300 time points.
 Venu  enu   0 PWL(0 0 2u 0 2000.2n 0.02 2000.4n 0.04 2000.6n 0.06 2000.8n 0.08 2001n 0.1 2001.2n 0.12
 + 2001.4n 0.14 2001.6n 0.16 2001.8n 0.18 2002n 0.2 2002.2n 0.22 2002.4n 0.24 2002.6n 0.26 2002.8n 0.28
 + 2003n 0.3 2003.2n 0.32 2003.4n 0.34 2003.6n 0.36 2003.8n 0.38 2004n 0.4 2004.2n 0.42 2004.4n 0.44
