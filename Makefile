@@ -1,16 +1,22 @@
 # timflip: build every netlist and layout from source, then sign off.
-#   make          the main job on the reference case: netlists, layouts, signoff run
+#   make          the main job on the reference case: source model, netlists, layouts, signoff run
 #   make test     the tests (pytest), then the main job; .ci/run calls this
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 KIT    ?= sky130A
+SPEC   ?= spec/reference.toml
 CELLS  := adiode_n
 export PYTHONPATH := $(CURDIR)/src
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists layouts signoff test pytest clean
+.PHONY: all source netlists layouts signoff test pytest clean
 all: signoff
+
+# the transducer subcircuit that every bench includes, from the spec file only
+source: build/source/transducer.spice
+build/source/transducer.spice: $(SPEC) src/timflip/source.py src/timflip/spec.py src/timflip/templates/transducer.spice.j2
+	$(PYTHON) -m timflip.source $(SPEC) -o $@
 
 netlists: $(NETLISTS)
 build/netlist/%.spice: xschem/%.sch xschem/%.sym src/timflip/schematic.py src/timflip/netlist.py
@@ -21,7 +27,7 @@ build/gds/%.gds: build/netlist/%.spice layout/devices.tcl layout/place_route.py 
 	$(PYTHON) -m timflip.layout $* --kit $(KIT)
 
 # signoff's last line is the verdict; only SIGNOFF PASS is signed off (OPEN: what failed is on signoff/pending)
-signoff: netlists layouts
+signoff: source netlists layouts
 	signoff run signoff/rectifier.toml
 
 pytest:

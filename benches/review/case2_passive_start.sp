@@ -1,6 +1,7 @@
 * case2_passive_start.sp -- timflip review deck, case 2: cold start from an empty store, no control
 *
 * README: review deck on ideal elements (ideal current source, ideal L, C, R); it signs off nothing.
+*   Needs the source subcircuit of the reference case (make source: build/source/transducer.spice).
 *   Run from one run folder holding corner.sp (corner, temperature, load), e.g.:
 *     mkdir -p build/review/case2_ss_m40_160k && cd build/review/case2_ss_m40_160k
 *     printf '.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss\n.temp -40\n.param rload=160k\n' > corner.sp
@@ -16,20 +17,16 @@
 *   D1 = PMOS B -> VRECT, SW1 = PMOS A -> VRECT: W 1000 um L 0.5 um nf 100.
 *   D2 = NMOS B -> VSS,   SW2 = NMOS A -> VSS:   W 300 um L 0.5 um nf 30.
 *   ad/as/pd/ps by the xschem sky130 symbol formulas (0.29 um diffusion); drain = pin side.
-* Source: Ip 70 uA peak sine 200 Hz from A into T, parallel Cp 25 nF and Rp 1 MOhm between T and A;
-*   L 390 uH + R_L 5 Ohm from T to pin B; 2 pF from each pin to VSS. Store 1 uF, load rload.
+* Source: the reference case's transducer subcircuit (timflip.source from spec/reference.toml: Ip
+*   70 uA sine at 200 Hz, Cp 25 nF, Rp 1 MOhm, L 390 uH with R_L 5 Ohm to pin B, C_pin 2 pF on each
+*   pin). Store 1 uF, load rload.
 
 .include corner.sp
 
 .param wp=1000 nfp=100 wn=300 nfn=30
 
-Ip   a t SIN(0 70u 200)
-Cp   t a 25n
-Rp   t a 1meg
-L1   t x 390u
-RL   x b 5
-CpB  b 0 2p
-CpA  a 0 2p
+.include ../../source/transducer.spice
+Xsrc a b 0 transducer
 Cst  vrect 0 1u
 Rld  vrect 0 {rload}
 

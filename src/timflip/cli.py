@@ -1,24 +1,27 @@
-"""timflip command line: `timflip netlist CELL...` and `timflip layout CELL...`.
+"""timflip command line.
 
-Later issues add size, tables, predict and datasheet (architecture section 5)."""
+    timflip netlist CELL...            netlists from xschem schematics (timflip.schematic)
+    timflip layout CELL...             layouts from source (timflip.layout)
+    timflip source SPEC [-o FILE]      the transducer subcircuit for the benches (timflip.source)
+    timflip predict SPEC --eta-f X     every power model's prediction, with units (timflip.predict)
+
+Later issues add size, tables and datasheet (architecture section 5)."""
 
 from __future__ import annotations
 
+import importlib
 import sys
+
+COMMANDS = {"netlist": "timflip.schematic", "layout": "timflip.layout",
+            "source": "timflip.source", "predict": "timflip.predict"}
 
 
 def main(argv: list[str] | None = None) -> int:
     argv = list(sys.argv[1:] if argv is None else argv)
-    commands = ("netlist", "layout")
-    if not argv or argv[0] not in commands:
-        print(f"usage: timflip {{{'|'.join(commands)}}} CELL... (timflip COMMAND -h for more)", file=sys.stderr)
+    if not argv or argv[0] not in COMMANDS:
+        print(f"usage: timflip {{{'|'.join(COMMANDS)}}} ... (timflip COMMAND -h for more)", file=sys.stderr)
         return 2
-    cmd, rest = argv[0], argv[1:]
-    if cmd == "netlist":
-        from timflip import schematic
-        return schematic.main(rest)
-    from timflip import layout
-    return layout.main(rest)
+    return importlib.import_module(COMMANDS[argv[0]]).main(argv[1:])
 
 
 if __name__ == "__main__":

@@ -15,7 +15,20 @@ tracked in docs/review.md; measured costs of each run are in docs/budget.md.
 |---|---|---|
 | adiode_n | ground-referred active diode: common-gate comparator COM_N with a preset offset, starved Schmitt trigger, drivers, NMOS pass device in two segments (delivery 10 um, flip 300 um at L 0.5 um), bias enable (EN) and flip enable (FEN) | xschem schematic and symbol; layout built from source, clean in signoff's drc, lvs and pex; cmp bench (benches/cmp.sp) on the extracted netlist at five corners and 30 mismatch samples |
 
+| source model | spec/reference.toml (the reference case, each value once, with its unit), timflip.spec (reads and checks it), timflip.source (the transducer subcircuit `transducer A B VSS` that every bench includes, written to build/source/transducer.spice by `make source`) | open-circuit amplitude 2.227 V in ngspice against 2.228 V by hand (tests/test_source.py) |
+| equations | timflip.equations: eq. (2) of the reference paper as printed, the charge-balance model, the RLC flip relation, the ideal full bridge, Voc; `timflip predict` prints them | tests against the paper's 82.7 uW at 3.71 V and hand calculations (tests/test_equations.py); which model ngspice holds is the model study's question (not run yet) |
+
 Everything not built or not met yet is listed, a row each with its reason, in signoff/pending.
+
+## What the models say
+
+    timflip predict spec/reference.toml --eta-f 0.65      # or --r-loop 40.6 (Ohm)
+
+prints the open-circuit amplitude, the flip loop (Z0, half period, the loop resistance that
+eta_F allows), and for eq. (2), the charge-balance model and the ideal full bridge the maximum
+power, VRECT there, the load that holds it and whether it lies inside the load range, with the
+band of eta_F that keeps the charge-balance optimum inside it. `python3 -m timflip.spec FILE`
+checks a spec file alone; a bad field gives one line naming it and exit 1.
 
 ## Tools it needs
 
@@ -26,7 +39,8 @@ Everything not built or not met yet is listed, a row each with its reason, in si
 - xschem (schematics and their netlists, in batch mode), Magic (device generators), KLayout
   (placement and wiring with klayout.db), netgen, ngspice 45, and the sky130A kit under
   $PDK_ROOT.
-- Python 3.11 with the pinned packages of pyproject.toml (a venv; .ci/run makes one).
+- Python 3.11 with the pinned packages of pyproject.toml (jinja2, numpy, klayout; pytest for the
+  tests), in a venv; .ci/run makes one.
 
 ## Set-up on a fresh machine
 
@@ -36,11 +50,11 @@ Everything not built or not met yet is listed, a row each with its reason, in si
 2. `make test` runs the tests (pytest), then the main job. `.ci/run` installs the venv and calls
    it, then prints signoff/pending; it works with an empty HOME.
 
-Other targets: `make netlists`, `make layouts`, `make signoff`, `make clean`.
+Other targets: `make source`, `make netlists`, `make layouts`, `make signoff`, `make clean`.
 
 ## Layout of the repository
 
-    spec/       source cases          xschem/   schematics and symbols
+    spec/       source cases (TOML)   xschem/   schematics and symbols
     src/timflip the package           benches/  ngspice decks: cmp; benches/review holds review decks
                                                 on ideal elements, which sign off nothing
     layout/     Magic Tcl, klayout.db scripts and floorplans, one per cell

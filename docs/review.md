@@ -8,11 +8,11 @@ and the named run passes; the matching items stay on signoff/pending until then.
 
 | id | fault, in short | fix in the plan | shown by | lives in | status |
 |---|---|---|---|---|---|
-| R1 | the L-C_pin ring after a flip fires the other diode | C_pin in the source model; delivery detection blanked about 200 us after a flip; eta_F = 0 unless a cycle holds exactly two state changes and two flips | op bench with C_pin: state changes per cycle = 2 at every corner | benches/op.sp (not built) | open: op bench, flip_ctrl and the source model not built |
+| R1 | the L-C_pin ring after a flip fires the other diode | C_pin in the source model; delivery detection blanked about 200 us after a flip; eta_F = 0 unless a cycle holds exactly two state changes and two flips | op bench with C_pin: state changes per cycle = 2 at every corner | benches/op.sp (not built) | open: op bench and flip_ctrl not built. Built so far: C_pin in the source model (spec/reference.toml, pins.c_pin; timflip.source puts it on both pins) |
 | R2 | a flip-sized pass device bursts at MHz while delivering | pass device split into a delivery and a flip segment; minimum on-time; end of delivery by re-trip; gate charge counted by the sizer | op bench: toggles per half cycle and p_ctrl_uw at every corner; sizer test of the gate-charge term | benches/op.sp, tests of timflip.sizer (neither built) | open. Built so far: adiode_n has the two segments (MPD 10 um, MPF 300 um, gate gf only with FEN = 1), xschem/adiode_n.sch |
 | R3 | a preset-store load sweep measures the model, not the circuit | VRECT is the independent variable; resistive sweep as the second simulation; both-orders run | sweep bench against the resistive sweep at tt at one point; both-orders run | benches/sweep.sp (not built) | open |
 | R4 | PCE from signed means reads over 100% when a diode sticks on | positive-part P_in outside flips; pce and eta_F 0 when no flip ran or P_out <= 0 | post-script test on a stuck-on and a clean trace; offset_inverted caught by spec:pce | op bench post-script (not built) | open |
-| R5 | the baseline runs below its comparators' supply range | afb_rect gets its own comparator supply VDDC; ratio 0 unless every baseline gate switched; cmp prints delay at 1.7 V | sweep bench's baseline toggle count; baseline maximum against 23.6 uW | benches/sweep.sp (not built); benches/cmp.sp prints delay_n_low_ns | open. Built so far: cmp bench prints delay_n_low_ns for adiode_n (docs/budget.md names the run) |
+| R5 | the baseline runs below its comparators' supply range | afb_rect gets its own comparator supply VDDC; ratio 0 unless every baseline gate switched; cmp prints delay at 1.7 V | sweep bench's baseline toggle count; baseline maximum against 23.6 uW | benches/sweep.sp (not built); benches/cmp.sp prints delay_n_low_ns | open. Built so far: cmp bench prints delay_n_low_ns for adiode_n (docs/budget.md names the run); the hand figure is code, timflip.equations.fb_optimum: 23.64 uW at 1.061 V, 47.6 kOhm (tests/test_equations.py) |
 | R6 | VRECT and pin B pass the 5.5 V rating | over-voltage guard; flip segment on with its switch at flip start; binding soa row | soa bench at ff_cold, open load | benches/soa.sp (not built) | open; see S1: the guard window of 5.0 to 5.3 V is not low enough |
 | R7 | CI exceeds its time on 2 cores | each sweep point simulated once a corner; both orders only at tt; budget table from measured costs | docs/budget.md with each bench's measured CPU-seconds and the whole CI time on 2 cores | docs/budget.md | open: first figures measured (signoff's checks and the cmp bench on adiode_n, docs/budget.md): the cmp bench is about 4 times over its budget line (miss:budget_cmp); the sweep, op and other benches are not built; the whole CI time on 2 cores is in docs/budget.md |
 | R8 | at rest one comparator sits at its trip point and its driver at mid-rail | bias only the comparator the state needs; idle output forced off; Schmitt trigger at the first stage; iq at ff_hot 5.0 V a sizer constraint | iq bench in both rest states at every corner and 5.0 V | benches/iq.sp (not built) | open. Built so far: adiode_n's EN = 0 turns its bias off and forces gd, gf and ON low; a starved Schmitt trigger follows the common-gate stage, so a comparator resting near its trip point draws at most its bias (extracted, cmp bench at B = 0 V: 0.44 uA enabled at tt 3.7 V, 0.86 uA at ff_hot 5.0 V, under 5 nA idle); its hysteresis is too small (miss:adiode_n_hysteresis). The case itself was seen: adiode_n's first drawing, with a plain Schmitt trigger, drew 7.0 uA at tt 5.0 V and 45.6 uA at ff_hot 5.0 V enabled at rest, its o1 resting mid-rail (cmp bench, schematic) |
