@@ -1,6 +1,7 @@
 # timflip: build every netlist and layout from source, then sign off.
 #   make          the main job on the reference case: source model, netlists, layouts, signoff run
 #   make test     the tests (pytest), then the main job; .ci/run calls this
+#   make study    the model study on ideal elements (benches/study, docs/model-study.md); not in CI
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 KIT    ?= sky130A
 SPEC   ?= spec/reference.toml
@@ -10,7 +11,7 @@ export PYTHONPATH := $(CURDIR)/src
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all source netlists layouts signoff test pytest clean
+.PHONY: all source netlists layouts signoff test pytest clean study
 all: signoff
 
 # the transducer subcircuit that every bench includes, from the spec file only
@@ -29,6 +30,11 @@ build/gds/%.gds: build/netlist/%.spice layout/devices.tcl layout/place_route.py 
 # signoff's last line is the verdict; only SIGNOFF PASS is signed off (OPEN: what failed is on signoff/pending)
 signoff: source netlists layouts
 	signoff run signoff/rectifier.toml
+
+# every run of the model study, STUDY_JOBS at once (one ngspice thread each), then its report
+STUDY_JOBS ?= $(shell nproc)
+study: source
+	$(PYTHON) -m timflip.study run --spec $(SPEC) --jobs $(STUDY_JOBS)
 
 pytest:
 	$(PYTHON) -m pytest -q

@@ -16,7 +16,8 @@ tracked in docs/review.md; measured costs of each run are in docs/budget.md.
 | adiode_n | ground-referred active diode: common-gate comparator COM_N with a preset offset, starved Schmitt trigger, drivers, NMOS pass device in two segments (delivery 10 um, flip 300 um at L 0.5 um), bias enable (EN) and flip enable (FEN) | xschem schematic and symbol; layout built from source, clean in signoff's drc, lvs and pex; cmp bench (benches/cmp.sp) on the extracted netlist at five corners and 30 mismatch samples |
 
 | source model | spec/reference.toml (the reference case, each value once, with its unit), timflip.spec (reads and checks it), timflip.source (the transducer subcircuit `transducer A B VSS` that every bench includes, written to build/source/transducer.spice by `make source`) | open-circuit amplitude 2.227 V in ngspice against 2.228 V by hand (tests/test_source.py) |
-| equations | timflip.equations: eq. (2) of the reference paper as printed, the charge-balance model, the RLC flip relation, the ideal full bridge, Voc; `timflip predict` prints them | tests against the paper's 82.7 uW at 3.71 V and hand calculations (tests/test_equations.py); which model ngspice holds is the model study's question (not run yet) |
+| equations | timflip.equations: eq. (2) of the reference paper as printed, the charge-balance model, the RLC flip relation, the ideal full bridge, Voc; `timflip predict` prints them | tests against the paper's 82.7 uW at 3.71 V and hand calculations (tests/test_equations.py) |
+| model study | benches/study (the series flip and the active full bridge on ideal elements, control in XSPICE digital primitives), timflip.study (runs them), timflip.study_report (fit, tables, plots); `make study` writes docs/model-study.md | run by hand, not in CI (its cost is in docs/budget.md); its post-processing is tested on committed outputs and synthetic runs |
 
 Everything not built or not met yet is listed, a row each with its reason, in signoff/pending.
 
@@ -50,13 +51,15 @@ checks a spec file alone; a bad field gives one line naming it and exit 1.
 2. `make test` runs the tests (pytest), then the main job. `.ci/run` installs the venv and calls
    it, then prints signoff/pending; it works with an empty HOME.
 
-Other targets: `make source`, `make netlists`, `make layouts`, `make signoff`, `make clean`.
+Other targets: `make source`, `make netlists`, `make layouts`, `make signoff`, `make clean`, and
+`make study` (the model study on ideal elements, docs/model-study.md; STUDY_JOBS runs at once, one
+ngspice thread each).
 
 ## Layout of the repository
 
     spec/       source cases (TOML)   xschem/   schematics and symbols
-    src/timflip the package           benches/  ngspice decks: cmp; benches/review holds review decks
-                                                on ideal elements, which sign off nothing
+    src/timflip the package           benches/  ngspice decks: cmp; benches/review and benches/study
+                                                hold decks on ideal elements, which sign off nothing
     layout/     Magic Tcl, klayout.db scripts and floorplans, one per cell
     signoff/    rectifier.toml, rectifier.limits.toml (a copy of the locked specification), pending
     docs/       review.md, budget.md   tests/    pytest; cases/ (own inputs), fixtures/, faults/

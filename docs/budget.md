@@ -54,3 +54,31 @@ runs.
 
 Against the plan's 60 minutes for CI and 40 for signoff on 2 cores: 10.5 minutes now, with one
 cell and one bench; the cmp bench takes most of it (above).
+
+## Model study on ideal elements (`make study`; not in CI)
+
+Run of 2026-12-20 (`python3 -m timflip.study run --jobs 7`, nproc 8, one ngspice thread a run; the
+figures of docs/model-study.md): 172 runs, 3,738 CPU-s of ngspice (user + system of each run, read
+by timflip.study), 834 s wall. The whole command under `/usr/bin/time`: 3,488 s user + 254 s system,
+13 min 57 s wall.
+
+| runs | count | CPU-s | CPU-s a run |
+|---|---|---|---|
+| series flip, VRECT held (6 eta_F x 18 VRECT, 3 cycles) | 108 | 1,023 | 9.5 |
+| full bridge, VRECT held (12 VRECT, 3 cycles) | 12 | 23 | 1.9 |
+| series flip, blanking cut short (3 eta_F x 5 intervals, 3 cycles) | 15 | 1,744 | 116 |
+| series flip, resistive (31 loads, 8 cycles) | 31 | 902 | 29 |
+| full bridge, resistive (6 loads, 8 cycles) | 6 | 45 | 7.6 |
+
+Four of the blanking runs (2 us at every eta_F, 10 us at 0.6, 30 us at 0.7) cost 1,466 CPU-s between
+them: with the ring firing the control, it makes 290 to 1,910 state changes a cycle. The study as a
+whole does not fit CI: 3,738 CPU-s is about 31 minutes on CI's 2 cores, on top of the signoff run.
+CI runs its post-processing tests on committed outputs (tests/cases/study) and synthetic runs, and
+one held point of each deck against the hand calculation (tests/test_study_decks.py, about 4 s).
+
+Integration: the flip decks use ngspice's trapezoidal rule. A trial with gear on the held run at
+eta_F 0.8 and 5.0 V (first study run's decks) put the ring past the rail at 15 us against 94 us with
+the trapezoidal rule and 95 us by hand: gear damps the 5.7 MHz L-C_pin ring. The full-bridge decks
+use gear: with a store capacitor, the trapezoidal rule stopped on 'time step too small' (loads 30 and
+80 kOhm) or ran 200 to 600 CPU-s a run to a wrong power (40, 50, 65 kOhm) in the first study run;
+with gear the same loads take 6 to 7 CPU-s.
