@@ -1,6 +1,5 @@
 """timflip.spec reads the reference case and refuses each kind of bad field with one line naming it."""
 
-import math
 import subprocess
 import sys
 from pathlib import Path

@@ -2,7 +2,6 @@
 run read off the held sweep (no model), with misfired points left out; timflip.study_report's
 misfire flag."""
 
-import math
 from pathlib import Path
 
 import pytest

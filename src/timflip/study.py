@@ -54,7 +54,6 @@ FB_CONTROL = {"rd": 5.0, "tmind": 2e-6, "tblank": 50e-6, "kc": 1e4}
 NCYC_HELD = 3
 NCYC_LOAD = 8
 C_STORE = 1e-6
-SETTLE = 0.01   # a loaded run is settled when |change of store energy| <= 1 % of the load's energy
 
 
 @dataclass

@@ -51,9 +51,11 @@ runs.
 |---|---|---|---|
 | `bash .ci/run` whole: venv, pytest (25 tests, 21 s), netlist and layout build, `signoff run` | 630 s (10.5 min) | 1,199 | clean clone of commit b542912 in /tmp/fresh, empty HOME, 2 cores: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`; exit 0, SIGNOFF OPEN |
 | of which `signoff run`'s spec check | 589 s | | same run |
+| `bash .ci/run` whole, with the source model, equations and model study's tests (155 tests, 33 s) | 608 s (10.1 min) | 1,128 | clean clone of commit 31dc88f in /tmp/ci4, empty HOME, 2 cores (`taskset -c 0,1`); exit 0, SIGNOFF OPEN |
+| of which `signoff run`'s spec check | 535 s | | same run |
 
-Against the plan's 60 minutes for CI and 40 for signoff on 2 cores: 10.5 minutes now, with one
-cell and one bench; the cmp bench takes most of it (above).
+Against the plan's 60 minutes for CI and 40 for signoff on 2 cores: about 10 minutes now, with one
+cell and one bench; the cmp bench takes most of it (above). The model study is not part of it (below).
 
 ## Model study on ideal elements (`make study`; not in CI)
 
