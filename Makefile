@@ -2,6 +2,7 @@
 #   make          the main job on the reference case: source model, netlists, layouts, signoff run
 #   make test     the tests (pytest), then the main job; .ci/run calls this
 #   make study    the model study on ideal elements (benches/study, docs/model-study.md); not in CI
+#   make tables   gm/ID tables of the 5 V devices at every corner (build/tables)
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 KIT    ?= sky130A
 SPEC   ?= spec/reference.toml
@@ -11,7 +12,7 @@ export PYTHONPATH := $(CURDIR)/src
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all source netlists layouts signoff test pytest clean study
+.PHONY: all source netlists layouts signoff test pytest clean study tables
 all: signoff
 
 # the transducer subcircuit that every bench includes, from the spec file only
@@ -30,6 +31,11 @@ build/gds/%.gds: build/netlist/%.spice layout/devices.tcl layout/place_route.py 
 # signoff's last line is the verdict; only SIGNOFF PASS is signed off (OPEN: what failed is on signoff/pending)
 signoff: source netlists layouts
 	signoff run signoff/rectifier.toml
+
+# gm/ID tables: one ngspice process and one model load a corner, the corners JOBS at once
+JOBS ?= $(shell nproc)
+tables:
+	$(PYTHON) -m timflip.gmid --kit $(KIT) --jobs $(JOBS)
 
 # every run of the model study, STUDY_JOBS at once (one ngspice thread each), then its report
 STUDY_JOBS ?= $(shell nproc)

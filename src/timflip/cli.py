@@ -4,8 +4,9 @@
     timflip layout CELL...             layouts from source (timflip.layout)
     timflip source SPEC [-o FILE]      the transducer subcircuit for the benches (timflip.source)
     timflip predict SPEC --eta-f X     every power model's prediction, with units (timflip.predict)
+    timflip tables [--corners ...]     gm/ID tables of the 5 V devices at each corner (timflip.gmid)
 
-Later issues add size, tables and datasheet (architecture section 5)."""
+Later issues add size and datasheet (architecture section 5)."""
 
 from __future__ import annotations
 
@@ -13,7 +14,7 @@ import importlib
 import sys
 
 COMMANDS = {"netlist": "timflip.schematic", "layout": "timflip.layout",
-            "source": "timflip.source", "predict": "timflip.predict"}
+            "source": "timflip.source", "predict": "timflip.predict", "tables": "timflip.gmid"}
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -245,7 +245,7 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="timflip.study", description=__doc__.splitlines()[0])
     ap.add_argument("what", choices=("run", "report"))
     ap.add_argument("--spec", default="spec/reference.toml")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     ap.add_argument("--results", default=str(RUNS / "results.json"))
     args = ap.parse_args(argv)
     root = Path.cwd()

@@ -17,6 +17,7 @@ tracked in docs/review.md; measured costs of each run are in docs/budget.md.
 
 | source model | spec/reference.toml (the reference case, each value once, with its unit), timflip.spec (reads and checks it), timflip.source (the transducer subcircuit `transducer A B VSS` that every bench includes, written to build/source/transducer.spice by `make source`) | open-circuit amplitude 2.227 V in ngspice against 2.228 V by hand (tests/test_source.py) |
 | equations | timflip.equations: eq. (2) of the reference paper as printed, the charge-balance model, the RLC flip relation, the ideal full bridge, Voc; `timflip predict` prints them | tests against the paper's 82.7 uW at 3.71 V and hand calculations (tests/test_equations.py) |
+| gm/ID tables | timflip.gmid: nfet_g5v0d10v5 and pfet_g5v0d10v5 at the five corners, one ngspice process and one model load a corner (`timflip tables` or `make tables`, into build/tables); lookup by VGS or gm/ID, worst corner | direct operating points of two sized devices at every corner within 0.7 % of the tables, Ron W at tt within 1 % of the figures measured earlier (tests/test_gmid.py) |
 | model study | benches/study (the series flip and the active full bridge on ideal elements, control in XSPICE digital primitives), timflip.study (runs them), timflip.study_report (fit, tables, plots); `make study` writes docs/model-study.md | run on demand with `make study`, not in CI (its cost is in docs/budget.md); its post-processing is tested on committed outputs and synthetic runs, and one point of each deck against the hand calculation |
 
 Everything not built or not met yet is listed, a row each with its reason, in signoff/pending.
@@ -51,7 +52,8 @@ checks a spec file alone; a bad field gives one line naming it and exit 1.
 2. `make test` runs the tests (pytest), then the main job. `.ci/run` installs the venv and calls
    it, then prints signoff/pending; it works with an empty HOME.
 
-Other targets: `make source`, `make netlists`, `make layouts`, `make signoff`, `make clean`, and
+Other targets: `make source`, `make netlists`, `make layouts`, `make signoff`, `make clean`,
+`make tables` (gm/ID tables, build/tables; JOBS corners at once), and
 `make study` (the model study on ideal elements, docs/model-study.md; STUDY_JOBS runs at once, one
 ngspice thread each).
 

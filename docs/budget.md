@@ -84,3 +84,25 @@ the trapezoidal rule and 95 us by hand: gear damps the 5.7 MHz L-C_pin ring. The
 use gear: with a store capacitor, the trapezoidal rule stopped on 'time step too small' (loads 30 and
 80 kOhm) or ran 200 to 600 CPU-s a run to a wrong power (40, 50, 65 kOhm) in the first study run;
 with gear the same loads take 6 to 7 CPU-s.
+
+## gm/ID tables (`make tables`, `python3 -m timflip.gmid`)
+
+Run of 2026-12-20 (`python3 -m timflip.gmid --jobs 5`, nproc 8): one ngspice process a corner, both
+devices at 8 lengths (0.5 to 4 um), 9 VDS values and 501 VGS points; CPU-s read by timflip.gmid and
+written into build/tables/CORNER.json:
+
+| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot | all |
+|---|---|---|---|---|---|---|
+| CPU-s | 10.1 | 11.5 | 9.6 | 10.6 | 10.8 | 52.6 (12 s wall) |
+
+Against the target of 60 CPU-s a corner: about a sixth. Loading the kit's models is most of it: an
+operating point of two devices alone took 8.3 CPU-s at tt. The sweeps were first run with the four
+lengths 0.5, 1, 2 and 4 um (9.8 to 10.8 CPU-s a corner); between 0.5 and 1 um the interpolated ID
+was then 5.5 % over a direct operating point (L 0.75 um, tt, VGS 1.5 V, VDS 1.85 V), so the lengths
+0.6, 0.75, 1.5 and 3 um were added at no visible cost; at L 0.68 and 2.5 um the difference is now
+under 0.2 % for ID and gm at that bias.
+
+The test of tests/test_gmid.py builds the tables again for the session (five corners) and checks two
+sized devices at every corner against direct operating points: in a run of that check's code on
+these tables (2026-12-20), the largest difference was 0.67 % (ID, nfet, ff_cold), against the bound
+of 2 %.
