@@ -3,6 +3,7 @@
 #   make test     the tests (pytest), then the main job; .ci/run calls this
 #   make study    the model study on ideal elements (benches/study, docs/model-study.md); not in CI
 #   make tables   gm/ID tables of the 5 V devices at every corner (build/tables)
+#   make size     the sizer: tables, then sizes written into xschem/*.sch, predictions in build/predict.json
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 KIT    ?= sky130A
 SPEC   ?= spec/reference.toml
@@ -12,7 +13,7 @@ export PYTHONPATH := $(CURDIR)/src
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all source netlists layouts signoff test pytest clean study tables
+.PHONY: all source netlists layouts signoff test pytest clean study tables size
 all: signoff
 
 # the transducer subcircuit that every bench includes, from the spec file only
@@ -36,6 +37,10 @@ signoff: source netlists layouts
 JOBS ?= $(shell nproc)
 tables:
 	$(PYTHON) -m timflip.gmid --kit $(KIT) --jobs $(JOBS)
+
+# the sizer writes the committed schematics; a re-run on the same inputs leaves them as they are
+size: tables
+	$(PYTHON) -m timflip.sizer $(SPEC)
 
 # every run of the model study, STUDY_JOBS at once (one ngspice thread each), then its report
 STUDY_JOBS ?= $(shell nproc)

@@ -1,7 +1,7 @@
 """timflip.gmid: the tables against a second simulation, against the on-resistance measured earlier
 on this machine, and their failures (no ngspice, kit 'nokit', garbled output, points outside).
 
-The tables are built once for the session into a temporary folder (five corners, one ngspice
+The tables are built once for the session into a temporary folder (tests/conftest.py) (five corners, one ngspice
 process each, about 10 CPU-s a corner). The second simulation: per corner, one ngspice process
 runs the operating point of a sized nfet (W 30 um in 3 fingers, L 0.68 um, VGS 1.234 V, VDS 1.85 V)
 and a sized pfet (W 40 um in 4 fingers, L 2.5 um, |VGS| 1.567 V, |VDS| 2.5 V): L and VGS between the
@@ -23,14 +23,6 @@ ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "rectifier.limits.toml"
 CORNERS = [c.name for c in gmid.corners(LIMITS)]
 POINTS = {"nfet": dict(w=30, nf=3, l=0.68, vgs=1.234, vds=1.85), "pfet": dict(w=40, nf=4, l=2.5, vgs=1.567, vds=2.5)}
-
-
-@pytest.fixture(scope="session")
-def tables(tmp_path_factory):
-    out = tmp_path_factory.mktemp("tables")
-    metas = gmid.build(None, "sky130A", out, len(os.sched_getaffinity(0)), LIMITS, "pytest")
-    assert sorted(m["corner"] for m in metas) == sorted(CORNERS)
-    return out
 
 
 def op_point(corner, folder):
@@ -189,3 +181,14 @@ def test_sweep_output_garbled(tmp_path, text, words):
             gmid.read_sweep(path, "tt", 1.85)
     with pytest.raises(gmid.GmidError, match="no such sweep output"):
         gmid.read_sweep(tmp_path / "vds_5", "tt", 5.0)
+
+
+def test_curve_matches_lookup(tables):
+    """curve() gives the whole VGS column that lookup() interpolates."""
+    vgs, ron = gmid.curve("pfet", "ss_hot", "ron_w", L=0.5, tables=tables)
+    k = gmid.VGS_GRID.index(3.7)
+    assert ron[k] == pytest.approx(gmid.lookup("pfet", "ss_hot", "ron_w", L=0.5, VGS=3.7, tables=tables), rel=1e-9)
+    _, idw = gmid.curve("nfet", "tt", "id_w", L=0.75, VDS=1.0, tables=tables)
+    assert idw[k] == pytest.approx(gmid.lookup("nfet", "tt", "id_w", L=0.75, VDS=1.0, VGS=3.7, tables=tables), rel=1e-9)
+    with pytest.raises(gmid.GmidError, match="give VDS"):
+        gmid.curve("nfet", "tt", "id_w", L=0.75, tables=tables)

@@ -15,8 +15,8 @@ def test_adiode_n_netlist_builds(tmp_path):
     net = build("adiode_n", src=ROOT / "xschem", out=tmp_path)
     text = net.read_text()
     assert ".subckt adiode_n B EN FEN ON VRECT VSS" in text
-    # the flip segment: 300 um in 30 fingers at L 0.5 um
-    assert "XMPF B gf VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=300 nf=30" in text
+    # the flip segment as the sizer drew it (docs/sizer.md): 160 um in 16 fingers at L 0.5 um
+    assert "XMPF B gf VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=160 nf=16" in text
 
 
 def test_missing_schematic_fails_clearly(tmp_path):

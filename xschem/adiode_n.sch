@@ -4,14 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {adiode_n: ground-referred active diode D2 of flip_rect (architecture 3.1). Pass device B to VSS in two segments (MPD delivery, MPF flip, W 10 and 300 um at L 0.5),
+T {Sizes of MPD, MPF, MR1, MR2, MR3 written by the sizer: timflip size spec/reference.toml. Do not edit them here; change spec/sizer.toml or xschem/sizes.toml and run it again.} -300 -480 0 0 0.3 0.3 {}
+T {adiode_n: ground-referred active diode D2 of flip_rect (architecture 3.1). Pass device B to VSS in two segments (MPD delivery, MPF flip, L 0.5, widths from the sizer),
 comparator COM_N sensing B against VSS with a preset offset (it releases at B about -11 to -29 mV over corners, before the current reverses), Schmitt trigger, drivers.
 EN = 1: bias on, the diode works; EN = 0: bias off, o1 high, st low, gd = gf = ON = 0 (idle, R8). FEN = 1 enables the flip segment. ON = 1 while the diode conducts.
-Supplied from VRECT. Devices nfet_g5v0d10v5 and pfet_g5v0d10v5 only. Hand-sized; the sizer re-sizes W/L later.} -300 -400 0 0 0.4 0.4 {}
+Supplied from VRECT. Devices nfet_g5v0d10v5 and pfet_g5v0d10v5 only. MPD, MPF and the bias resistor MR1-MR3 are sized by the sizer (line above); the rest is hand-sized.} -300 -400 0 0 0.4 0.4 {}
 T {1. Bias: PMOS beta multiplier (MP2/MP1 = 8), PMOS resistor MR1-3 on while EN is high} 0 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 60 0 0 0 {name=MR1
 W=0.42
-L=18
+L=20
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -23,7 +24,7 @@ C {lab_pin.sym} 80 30 0 1 {name=l3 sig_type=std_logic lab=r1}
 C {lab_pin.sym} 80 0 0 1 {name=l4 sig_type=std_logic lab=VRECT}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 0 0 0 {name=MR2
 W=0.42
-L=18
+L=20
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -35,7 +36,7 @@ C {lab_pin.sym} 340 30 0 1 {name=l7 sig_type=std_logic lab=r2}
 C {lab_pin.sym} 340 0 0 1 {name=l8 sig_type=std_logic lab=VRECT}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 580 400 0 0 {name=MR3
 W=0.42
-L=18
+L=20
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -627,7 +628,7 @@ C {lab_pin.sym} 4000 1030 0 1 {name=l195 sig_type=std_logic lab=gf}
 C {lab_pin.sym} 4000 1000 0 1 {name=l196 sig_type=std_logic lab=VRECT}
 T {6. Pass device: delivery segment MPD, flip segment MPF} 4900 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4960 0 0 0 {name=MPD
-W=10
+W=0.61
 L=0.5
 nf=1
 mult=1
@@ -639,9 +640,9 @@ C {lab_pin.sym} 4940 0 0 0 {name=l198 sig_type=std_logic lab=gd}
 C {lab_pin.sym} 4980 30 0 1 {name=l199 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4980 0 0 1 {name=l200 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5220 0 0 0 {name=MPF
-W=300
+W=160
 L=0.5
-nf=30
+nf=16
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X

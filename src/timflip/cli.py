@@ -5,8 +5,10 @@
     timflip source SPEC [-o FILE]      the transducer subcircuit for the benches (timflip.source)
     timflip predict SPEC --eta-f X     every power model's prediction, with units (timflip.predict)
     timflip tables [--corners ...]     gm/ID tables of the 5 V devices at each corner (timflip.gmid)
+    timflip size SPEC                  sizes from the spec, the tables and the comparator's figures, written
+                                       into the schematics; predictions in build/predict.json (timflip.sizer)
 
-Later issues add size and datasheet (architecture section 5)."""
+A later issue adds datasheet (architecture section 5)."""
 
 from __future__ import annotations
 
@@ -14,7 +16,8 @@ import importlib
 import sys
 
 COMMANDS = {"netlist": "timflip.schematic", "layout": "timflip.layout",
-            "source": "timflip.source", "predict": "timflip.predict", "tables": "timflip.gmid"}
+            "source": "timflip.source", "predict": "timflip.predict", "tables": "timflip.gmid",
+            "size": "timflip.sizer"}
 
 
 def main(argv: list[str] | None = None) -> int:

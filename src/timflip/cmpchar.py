@@ -1,0 +1,140 @@
+"""The comparator's measured figures, per corner and VRECT, from one sign-off run's cmp bench.
+
+    python3 -m timflip.cmpchar build/signoff/rectifier --run "NAME OF THE RUN" [-o spec/adiode_n.cmp.toml]
+
+Reads RUN/spec/cmp/CORNER_vdd_V/run.log of every corner of the specification at 3.7 and 5.0 V
+(not the mismatch samples) and the drawn length of the bias resistor (XMR1 in build/netlist/adiode_n.spice),
+and writes a TOML file that the sizer (timflip.sizer) scales from: the release point trip_off_n_mv,
+the delay delay_n_ns and the enabled current iq_n_en_ua. A missing folder, log or figure, or a value
+that is not a number, fails with one line; nothing is left out.
+"""
+
+from __future__ import annotations
+
+import argparse
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+from timflip.gmid import GmidError, corners
+
+FIGURES = ("trip_off_n_mv", "delay_n_ns", "iq_n_en_ua")
+VDDS = (3.7, 5.0)
+_LINE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$")
+
+
+class CharError(Exception):
+    """A characterisation that cannot be read or written; the message is one line."""
+
+
+def read_log(path: Path) -> dict[str, float]:
+    """The figures of FIGURES in one cmp log; CharError if one is missing or not a number."""
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise CharError(f"{path}: no such log") from None
+    found: dict[str, float] = {}
+    for line in text.splitlines():
+        mt = _LINE.match(line)
+        if mt and mt.group(1) in FIGURES:
+            try:
+                value = float(mt.group(2))
+            except ValueError:
+                raise CharError(f"{path}: {mt.group(1)} = {mt.group(2)} is not a number") from None
+            if not math.isfinite(value):
+                raise CharError(f"{path}: {mt.group(1)} is not finite")
+            found[mt.group(1)] = value
+    missing = [f for f in FIGURES if f not in found]
+    if missing:
+        raise CharError(f"{path}: no {', '.join(missing)} (the run did not finish its cmp bench)")
+    return found
+
+
+def bias_length(netlist: Path) -> float:
+    """L (um) of XMR1, the first device of the bias resistor, in a netlist built from the schematic."""
+    try:
+        text = netlist.read_text()
+    except FileNotFoundError:
+        raise CharError(f"{netlist}: no such netlist (run `make netlists`)") from None
+    mt = re.search(r"^XMR1 .*?\bL=([0-9.]+)", text, re.M)
+    if not mt:
+        raise CharError(f"{netlist}: no XMR1 with L=")
+    return float(mt.group(1))
+
+
+def collect(run: Path, limits: Path, netlist: Path) -> dict:
+    try:
+        names = [c.name for c in corners(limits)]
+    except GmidError as err:
+        raise CharError(str(err)) from None
+    table = {}
+    for name in names:
+        for vdd in VDDS:
+            table[f"{name}_{vdd:g}"] = read_log(Path(run) / "spec" / "cmp" / f"{name}_vdd_{vdd:.1f}" / "run.log")
+    return {"bias_l_um": bias_length(netlist), "points": table}
+
+
+def write(doc: dict, out: Path, run_name: str, command: str) -> None:
+    lines = ["# Comparator of adiode_n as measured by the cmp bench of one sign-off run (extracted cell).",
+             "# Written by timflip.cmpchar; do not edit: write it again with",
+             f"#   {command}",
+             f"# Run: {run_name}.",
+             "# Read by timflip.sizer, which scales these figures with the bias current (spec/sizer.toml, [comparator]).",
+             f'run = "{run_name}"',
+             f"bias_l_um = {doc['bias_l_um']:g}          # drawn length of each of MR1-MR3 in that run", ""]
+    for key, figs in doc["points"].items():
+        name, vdd = key.rsplit("_", 1)
+        lines.append(f"[{name}.\"{vdd}\"]")
+        lines += [f"{f} = {figs[f]:.6g}" for f in FIGURES]
+        lines.append("")
+    Path(out).write_text("\n".join(lines))
+
+
+def load(path: Path) -> dict:
+    """{'run', 'bias_l_um', 'points': {(corner, vdd): {figure: value}}}; CharError if incomplete."""
+    try:
+        doc = tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise CharError(f"{path}: no such characterisation (write it with python3 -m timflip.cmpchar)") from None
+    except tomllib.TOMLDecodeError as err:
+        raise CharError(f"{path}: not a TOML file: {err}") from None
+    try:
+        out = {"run": str(doc["run"]), "bias_l_um": float(doc["bias_l_um"]), "points": {}}
+    except (KeyError, TypeError, ValueError):
+        raise CharError(f"{path}: needs run and bias_l_um") from None
+    for corner, by_vdd in doc.items():
+        if not isinstance(by_vdd, dict):
+            continue
+        for vdd, figs in by_vdd.items():
+            try:
+                out["points"][(corner, float(vdd))] = {f: float(figs[f]) for f in FIGURES}
+            except (KeyError, TypeError, ValueError):
+                raise CharError(f"{path}: [{corner}.\"{vdd}\"] lacks one of {', '.join(FIGURES)} "
+                                "or has a value that is not a number") from None
+    if not out["points"]:
+        raise CharError(f"{path}: no corner")
+    return out
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="timflip.cmpchar", description=__doc__.splitlines()[0])
+    ap.add_argument("run", help="a sign-off run folder, e.g. build/signoff/rectifier")
+    ap.add_argument("--run-name", required=True, help="how the docs name that run")
+    ap.add_argument("-o", "--out", default="spec/adiode_n.cmp.toml")
+    ap.add_argument("--limits", default="signoff/rectifier.limits.toml")
+    ap.add_argument("--netlist", default="build/netlist/adiode_n.spice")
+    args = ap.parse_args(argv)
+    command = f"python3 -m timflip.cmpchar {args.run} --run-name \"{args.run_name}\" -o {args.out}"
+    try:
+        write(collect(Path(args.run), Path(args.limits), Path(args.netlist)), Path(args.out), args.run_name, command)
+    except CharError as err:
+        print(f"timflip.cmpchar: {err}", file=sys.stderr)
+        return 1
+    print(f"wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

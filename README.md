@@ -13,11 +13,12 @@ tracked in docs/review.md; measured costs of each run are in docs/budget.md.
 
 | cell | what | state |
 |---|---|---|
-| adiode_n | ground-referred active diode: common-gate comparator COM_N with a preset offset, starved Schmitt trigger, drivers, NMOS pass device in two segments (delivery 10 um, flip 300 um at L 0.5 um), bias enable (EN) and flip enable (FEN) | xschem schematic and symbol; layout built from source, clean in signoff's drc, lvs and pex; cmp bench (benches/cmp.sp) on the extracted netlist at five corners and 30 mismatch samples |
+| adiode_n | ground-referred active diode: common-gate comparator COM_N with a preset offset, starved Schmitt trigger, drivers, NMOS pass device in two segments (delivery 0.61 um, flip 160 um at L 0.5 um, and the bias resistor's length, all set by the sizer), bias enable (EN) and flip enable (FEN) | xschem schematic and symbol; layout built from source, clean in signoff's drc, lvs and pex; cmp bench (benches/cmp.sp) on the extracted netlist at five corners and 30 mismatch samples |
 
 | source model | spec/reference.toml (the reference case, each value once, with its unit), timflip.spec (reads and checks it), timflip.source (the transducer subcircuit `transducer A B VSS` that every bench includes, written to build/source/transducer.spice by `make source`) | open-circuit amplitude 2.227 V in ngspice against 2.228 V by hand (tests/test_source.py) |
 | equations | timflip.equations: eq. (2) of the reference paper as printed, the charge-balance model, the RLC flip relation, the ideal full bridge, Voc; `timflip predict` prints them | tests against the paper's 82.7 uW at 3.71 V and hand calculations (tests/test_equations.py) |
 | gm/ID tables | timflip.gmid: nfet_g5v0d10v5 and pfet_g5v0d10v5 at the five corners, one ngspice process and one model load a corner (`timflip tables` or `make tables`, into build/tables); lookup by VGS or gm/ID, worst corner | direct operating points of two sized devices at every corner within 0.7 % of the tables, Ron W at tt within 1 % of the figures measured earlier (tests/test_gmid.py) |
+| sizer | timflip.sizer (`timflip size spec/reference.toml`, `make size`): SLSQP from seeded starts over the comparator bias, the flip and delivery segments of both diodes and both flip switches; charge-balance power less control power; flip efficiency, guard, delay, iq, area and release-current constraints at every corner; writes the cells that exist through xschem/sizes.toml and predictions to build/predict.json (docs/sizer.md) | tests/test_sizer.py: a known optimum, an infeasible case, each term against a hand calculation, each constraint just past its bound, the committed schematic re-sized byte for byte; the re-sized adiode_n's comparator within 3.4 % of the prediction at every corner (docs/sizer.md) |
 | model study | benches/study (the series flip and the active full bridge on ideal elements, control in XSPICE digital primitives), timflip.study (runs them), timflip.study_report (fit, tables, plots); `make study` writes docs/model-study.md | run on demand with `make study`, not in CI (its cost is in docs/budget.md); its post-processing is tested on committed outputs and synthetic runs, and one point of each deck against the hand calculation |
 
 Everything not built or not met yet is listed, a row each with its reason, in signoff/pending.
@@ -32,6 +33,14 @@ power, VRECT there, the load that holds it and whether it lies inside the load r
 band of eta_F that keeps the charge-balance optimum inside it. `python3 -m timflip.spec FILE`
 checks a spec file alone; a bad field gives one line naming it and exit 1.
 
+    timflip size spec/reference.toml                       # needs build/tables (make tables)
+
+sizes the block (docs/sizer.md): it prints each start's progress, the sizes with the instances they
+set, the power budget at tt, eta_F, VRECT, power, iq and delay at each corner and each constraint
+with its worst corner and margin; writes xschem/adiode_n.sch (a re-run on the same inputs leaves
+it as it is) and build/predict.json. `--no-write` predicts only; `--benchmark` also times one
+held sweep point of the model study. A spec no size meets gives one line naming what it misses.
+
 ## Tools it needs
 
 - `signoff`, the project's sign-off command (`signoff help`). It judges DRC, LVS, extraction and
@@ -41,7 +50,7 @@ checks a spec file alone; a bad field gives one line naming it and exit 1.
 - xschem (schematics and their netlists, in batch mode), Magic (device generators), KLayout
   (placement and wiring with klayout.db), netgen, ngspice 45, and the sky130A kit under
   $PDK_ROOT.
-- Python 3.11 with the pinned packages of pyproject.toml (jinja2, numpy, klayout; pytest for the
+- Python 3.11 with the pinned packages of pyproject.toml (jinja2, numpy, scipy, matplotlib, klayout; pytest for the
   tests), in a venv; .ci/run makes one.
 
 ## Set-up on a fresh machine
@@ -53,7 +62,8 @@ checks a spec file alone; a bad field gives one line naming it and exit 1.
    it, then prints signoff/pending; it works with an empty HOME.
 
 Other targets: `make source`, `make netlists`, `make layouts`, `make signoff`, `make clean`,
-`make tables` (gm/ID tables, build/tables; JOBS corners at once), and
+`make tables` (gm/ID tables, build/tables; JOBS corners at once), `make size` (tables, then the
+sizer), and
 `make study` (the model study on ideal elements, docs/model-study.md; STUDY_JOBS runs at once, one
 ngspice thread each).
 

@@ -106,3 +106,17 @@ The test of tests/test_gmid.py builds the tables again for the session (five cor
 sized devices at every corner against direct operating points: in a run of that check's code on
 these tables (2026-12-20), the largest difference was 0.67 % (ID, nfet, ff_cold), against the bound
 of 2 %.
+
+## Sizer (`timflip size`, `make size`)
+
+Measured in one run, `timflip size spec/reference.toml --no-write --benchmark` (2026-12-20, nproc 8,
+nothing else running): the sizer took 24.3 CPU-s (8 SLSQP starts over 5 variables, every corner at each
+evaluation, then 128 roundings); right after, in the same run, one transient sweep point, the model
+study's held point on ideal elements (benches/study/flip.sp, 3 cycles, eta_F 0.683 and VRECT 4.958 V,
+the sizer's tt figures; one ngspice thread) took 10.5 CPU-s. Ratio 2.3: the whole sizing costs about
+two ideal-element sweep points. A point of the real sweep bench on the extracted block (not built)
+will cost more than the ideal one: the architecture's budget allows 20 CPU-s a point. The held point
+gave 120.6 uW against the sizer's 122.9 uW into the load at tt (charge-balance model, -1.9 %).
+The plain run that wrote the schematics took 19.3 CPU-s; the tests of tests/test_sizer.py take about
+55 s, most of it the two runs on the session's real tables (the byte-for-byte re-sizing, 8 starts,
+and the infeasible guard at 5.0 V, 2 starts).
