@@ -30,7 +30,7 @@ SLSQP over the logarithms of five variables, from 8 starting points drawn with s
 
 ## Result on the reference case
 
-`timflip size spec/reference.toml`, 2026-12-20, on the tables of `make tables` of that day (19.3 CPU-s; every start met every constraint, 7 of 8 at a net 114.966 uW before rounding):
+`timflip size spec/reference.toml`, 2026-12-20, on the tables of `make tables` of that day (19.3 CPU-s; every start met every constraint, 7 of 8 at a net 114.966 uW before rounding, the eighth at 114.913 uW; two starts stopped at SLSQP's limit of 100 iterations, both at 114.966 uW):
 
 | variable | size | cell: instance |
 |---|---|---|
