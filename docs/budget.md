@@ -53,6 +53,8 @@ runs.
 | of which `signoff run`'s spec check | 589 s | | same run |
 | `bash .ci/run` whole, with the source model, equations and model study's tests (155 tests, 33 s) | 608 s (10.1 min) | 1,128 | clean clone of commit 31dc88f in /tmp/ci4, empty HOME, 2 cores (`taskset -c 0,1`); exit 0, SIGNOFF OPEN |
 | of which `signoff run`'s spec check | 535 s | | same run |
+| `bash .ci/run` whole, with the gm/ID tables' and the sizer's tests (216 tests, 122 s) and adiode_n as the sizer drew it | 642 s (10.7 min) | 1,137 | clean clone of commit dd05efe in /tmp/ci6, empty HOME, 2 cores (`taskset -c 0,1`); exit 0, SIGNOFF OPEN |
+| of which `signoff run`'s spec check | 476 s | | same run |
 
 Against the plan's 60 minutes for CI and 40 for signoff on 2 cores: about 10 minutes now, with one
 cell and one bench; the cmp bench takes most of it (above). The model study is not part of it (below).
