@@ -202,13 +202,6 @@ def test_worst_corner_in_both_orders(tmp_path, order):
     assert ev.checks["release"]["corner"].startswith("tt")
 
 
-@pytest.mark.parametrize("values,sense,expect", [
-    ({"a": 1.0, "b": 2.0}, "max", "b"), ({"b": 2.0, "a": 1.0}, "max", "b"),
-    ({"a": 1.0, "b": 2.0}, "min", "a"), ({"b": 2.0, "a": 1.0}, "min", "a")])
-def test_worst_picks_in_both_orders(values, sense, expect):
-    assert sizer.worst(values, sense)[0] == expect
-
-
 # ---- bad inputs ---------------------------------------------------------------------------
 
 def test_missing_table_fails(tmp_path):

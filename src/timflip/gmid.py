@@ -267,14 +267,18 @@ def _curve(tab: dict, device: str, quantity: str, L: float, VDS: float | None) -
     return np.exp(row0 * (1 - wl) + row1 * wl)
 
 
-def curve(device: str, corner: str, quantity: str, *, L: float, VDS: float | None = None,
-          tables: Path = TABLES) -> tuple[np.ndarray, np.ndarray]:
-    """(VGS grid, the quantity over it) of one device at one corner, at L (um) and VDS (V; none
-    for ron_w): for a caller that looks up many VGS at once."""
+def _known(device: str, quantity: str) -> None:
     if device not in DEVICES:
         raise GmidError(f"device '{device}' unknown (known: {', '.join(DEVICES)})")
     if quantity not in QUANTITIES:
         raise GmidError(f"quantity '{quantity}' unknown (known: {', '.join(QUANTITIES)})")
+
+
+def curve(device: str, corner: str, quantity: str, *, L: float, VDS: float | None = None,
+          tables: Path = TABLES) -> tuple[np.ndarray, np.ndarray]:
+    """(VGS grid, the quantity over it) of one device at one corner, at L (um) and VDS (V; none
+    for ron_w): for a caller that looks up many VGS at once."""
+    _known(device, quantity)
     if (quantity == "ron_w") != (VDS is None):
         raise GmidError("give VDS, except for ron_w" if VDS is None else f"ron_w is tabled at VDS {RON_VDS:g} V only; give no VDS")
     return np.asarray(VGS_GRID), _curve(load(corner, tables), device, quantity, L, VDS)
@@ -284,10 +288,7 @@ def lookup(device: str, corner: str, quantity: str, *, L: float, VDS: float | No
            VGS: float | None = None, gm_id: float | None = None, tables: Path = TABLES) -> float:
     """A quantity of one device at one corner, at L (um), VDS (V; not for ron_w) and either VGS (V)
     or gm_id (1/V, on the side of the curve above its peak: moderate to strong inversion)."""
-    if device not in DEVICES:
-        raise GmidError(f"device '{device}' unknown (known: {', '.join(DEVICES)})")
-    if quantity not in QUANTITIES:
-        raise GmidError(f"quantity '{quantity}' unknown (known: {', '.join(QUANTITIES)})")
+    _known(device, quantity)
     if (VGS is None) == (gm_id is None):
         raise GmidError("give exactly one of VGS and gm_id")
     if quantity == "ron_w":

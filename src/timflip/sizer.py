@@ -370,7 +370,7 @@ class Model:
                   "release": ("max", s.ip / 10 * 1e6, "uA")}
         checks = {}
         for k, (sense, limit, unit) in bounds.items():
-            where, value = worst(vals[k], sense)
+            where, value = gmid.worst(vals[k], sense)
             margin = (value - limit) / limit if sense == "min" else (limit - value) / limit
             checks[k] = {"value": value, "limit": limit, "sense": sense, "unit": unit, "corner": where, "margin": margin}
         checks["area"] = {"value": area, "limit": lim["area"], "sense": "max", "unit": "um2", "corner": "-",
@@ -383,18 +383,6 @@ class Model:
               "v_v": b["v"], "r_load_ohm": b["r_load"]}
         return Evaluation(sizes=dict(x), objective_w=b["p"] - p_cmp - p_gate - p_cond, tt=tt, corners=per,
                           checks=checks, area_um2=area)
-
-
-def worst(values: dict[str, float], sense: str) -> tuple[str, float]:
-    """The worst of {where: value}: the least for 'min' (a figure that must stay high), the greatest
-    for 'max'; ties go to the first given."""
-    if sense not in ("min", "max"):
-        raise SizerError(f"sense must be 'min' or 'max', got {sense!r}")
-    if not values:
-        raise SizerError("nothing to pick the worst of")
-    pick = min if sense == "min" else max
-    key = pick(values, key=lambda k: values[k])
-    return key, values[key]
 
 
 # ---- the search -----------------------------------------------------------------------------
