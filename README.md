@@ -13,7 +13,7 @@ tracked in docs/review.md; measured costs of each run are in docs/budget.md.
 
 | cell | what | state |
 |---|---|---|
-| adiode_n | ground-referred active diode: common-gate comparator COM_N with a preset offset, starved Schmitt trigger, drivers, NMOS pass device in two segments (delivery 0.61 um, flip 160 um at L 0.5 um, and the bias resistor's length, all set by the sizer), bias enable (EN) and flip enable (FEN) | xschem schematic and symbol; layout built from source, clean in signoff's drc, lvs and pex; cmp bench (benches/cmp.sp) on the extracted netlist at five corners and 30 mismatch samples |
+| adiode_n | ground-referred active diode: common-gate comparator COM_N with a preset offset, starved Schmitt trigger, the delivery rule (one turn-on and one release per delivery: latches seen and done, a minimum on-time, re-armed by EN), drivers, NMOS pass device in two segments (delivery 0.61 um, flip 160 um at L 0.5 um, and the bias resistor's length, all set by the sizer), bias enable (EN) and flip enable (FEN) | xschem schematic and symbol; layout built from source, clean in signoff's drc, lvs and pex; cmp bench (benches/cmp.sp) on the extracted netlist at five corners and 30 mismatch samples, with a delivery part (half-sine 70 uA from B) and the project's own rows on its edge count, release current and release point (signoff/rectifier.toml; docs/review.md C1 to C3) |
 
 | source model | spec/reference.toml (the reference case, each value once, with its unit), timflip.spec (reads and checks it), timflip.source (the transducer subcircuit `transducer A B VSS` that every bench includes, written to build/source/transducer.spice by `make source`) | open-circuit amplitude 2.227 V in ngspice against 2.228 V by hand (tests/test_source.py) |
 | equations | timflip.equations: eq. (2) of the reference paper as printed, the charge-balance model, the RLC flip relation, the ideal full bridge, Voc; `timflip predict` prints them | tests against the paper's 82.7 uW at 3.71 V and hand calculations (tests/test_equations.py) |

@@ -45,6 +45,41 @@ cut it, not yet taken: a coarser trip ramp (the fine ramp moves the trip points 
 of the 50 mV overdrive), and the 1.7 V part only at the corners' nominal runs, not in the mismatch
 runs.
 
+## cmp bench and the half-wave case since the delivery rule (adiode_n repaired, 2026-12-21)
+
+The repaired adiode_n (delivery rule, review C1; 125 devices, 40,897 um2) made the cmp bench dearer
+per time point and forced tighter integration (review C1 and miss:adiode_n_latch_numerics):
+
+1. Whole `signoff run signoff/rectifier.toml` of the working tree (8 cores, 2026-12-21): 62 min user
+   time (3,740 CPU-s), 8 min 40 s wall; the spec check 518 s. 10 corner runs and 30 mismatch runs.
+2. One run at a time on the same deck and netlist (`/usr/bin/time`, signoff's header and start-up
+   file, four runs at once on 8 cores): corner runs 82 to 92 CPU-s (tt 5.0 V, ff -40 C 3.7 V, ss 125 C
+   3.7 V), mismatch sample 9: 61 CPU-s.
+3. Where it goes, mismatch sample 9 (time points): coarse ramp 25,757 while it ran with FEN high (the
+   gate dithered at the trip point; at tt 5.0 V 83,911), 3,898 once the ramp ran under the delivery
+   rule (its 700 us hold included); fine ramp 7,557 (max step 0.2 us; at 1 us the latches jumped state
+   once in 40 runs); delay steps 13,596 (20 us wait for rdy at max step 2 ns); delivery 4,941; 54.5
+   CPU-s for the run alone.
+4. Against the plan's 300 CPU-s for cmp and iq (section 9): about 12 times over (miss:budget_cmp).
+   The whole CI on 2 cores: the clean-clone run named in this issue's closing note.
+
+Three cycles of the half-wave case (architecture section 9; review deck
+benches/review/case3_halfwave.sp on the extracted repaired cell, tt 27 C, VRECT 3.7 V, max step 2 us,
+one thread; EN falls for 50 us at 7 and 12 ms to re-arm the delivery rule once a cycle):
+
+| integration | rising edges of ON, deliveries 1 / 2 / 3 | lowest B | time points | CPU-s |
+|---|---|---|---|---|
+| ngspice defaults (trapezoidal, reltol 1e-3, trtol 7), as the review ran it | 2 / 1 / 1 | -98.0 mV | 17,725 | 67.0 |
+| Gear, reltol 1e-4, trtol 1 (the cmp bench's) | 1 / 1 / 1 | -97.8 mV | 77,378 | 220.3 |
+| review of commit d778e04 (chattering cell, defaults) | 615 in delivery 1 | -411 mV | 66,088 | 228 |
+
+With EN held high (the deck as first written) deliveries 2 and 3 ran on the body diode (B to -428 and
+-528 mV): the rule holds the gate off until EN falls. The first datum for the op and sweep benches: a
+single diode on the reference transducer costs 67 to 220 CPU-s for three cycles, against 20 CPU-s a
+sweep point in section 9, before flip_rect adds a second diode, the switches and the control; at the
+defaults the latches miscount (2 edges in delivery 1). Those benches' tolerances are to be chosen by
+a convergence run on flip_rect.
+
 ## CI
 
 | what | wall | CPU-s | run |

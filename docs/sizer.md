@@ -112,3 +112,16 @@ Every predicted delay is short of the measured one (by 0.9 % to 3.4 %): the wors
 ## Cost
 
 Sizer against one transient sweep point: see docs/budget.md (section Sizer).
+
+## Since the comparator repair (review C1 to C3)
+
+adiode_n's comparator was redrawn after this run (delivery rule, bias mirrors and input pair sized by
+area; docs/review.md). spec/adiode_n.cmp.toml still holds the comparator of the clean-clone CI of
+commit cc7637a and the sizer was not re-run: the committed sizes are the ones above. On the repaired,
+extracted cell the delay is 371 to 875 ns over the corners and the enabled current 0.62 to 1.34 uA
+(sign-off run of the working tree on 2026-12-21), so the predictions of the table above no longer hold
+for the comparator. The sizer must, before its next use: read the repaired comparator (timflip.cmpchar
+on a sign-off run of it), hold the delay bound with a margin for mismatch (30 samples at tt 3.7 V:
+sigma 5.3 % of the mean, so about 16 % for three sigma), and hold the preset (release point) at four
+sigma or more at every corner (sigma 2.5 mV over the same samples). Pending row
+miss:sizer_comparator_char.
