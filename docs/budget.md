@@ -40,7 +40,10 @@ cmp and iq together (5 x 3 + 30 runs). **Over budget, about 4 times.** Where it 
 kit's models costs about 7.5 CPU-s a run (an ngspice deck of two devices took 7.5 s), so 45 runs
 cost about 340 CPU-s before simulating anything; each run then holds six transients (two slow
 trip ramps and the steps at the corner's VRECT, the same at 1.7 V, and the iq run). The budget line
-cannot be met as planned on this kit. Listed as a miss (signoff/pending, miss:budget_cmp). Ways to
+cannot be met as planned on this kit. (Measured again on 2026-12-21: an operating point with signoff's
+own header and start-up file takes 0.65 CPU-s; the 7.5 CPU-s was the deck's standalone .lib line, which
+signoff drops. Model loading is therefore not what keeps the bench over its line; see the next
+section.) Listed as a miss (signoff/pending, miss:budget_cmp). Ways to
 cut it, not yet taken: a coarser trip ramp (the fine ramp moves the trip points by under 1.5 mV, 3%
 of the 50 mV overdrive), and the 1.7 V part only at the corners' nominal runs, not in the mismatch
 runs.
@@ -61,7 +64,7 @@ per time point and forced tighter integration (review C1 and miss:adiode_n_latch
    once in 40 runs); delay steps 13,596 (20 us wait for rdy at max step 2 ns); delivery 4,941; 54.5
    CPU-s for the run alone.
 4. Against the plan's 300 CPU-s for cmp and iq (section 9): about 12 times over (miss:budget_cmp).
-   The whole CI on 2 cores: the clean-clone run named in this issue's closing note.
+   The whole CI on 2 cores: 30.4 min, 3,440 CPU-s (clean clone of deee5f2, table under CI below).
 
 Three cycles of the half-wave case (architecture section 9; review deck
 benches/review/case3_halfwave.sp on the extracted repaired cell, tt 27 C, VRECT 3.7 V, max step 2 us,
@@ -90,9 +93,11 @@ a convergence run on flip_rect.
 | of which `signoff run`'s spec check | 535 s | | same run |
 | `bash .ci/run` whole, with the gm/ID tables' and the sizer's tests (216 tests, 122 s) and adiode_n as the sizer drew it | 642 s (10.7 min) | 1,137 | clean clone of commit dd05efe in /tmp/ci6, empty HOME, 2 cores (`taskset -c 0,1`); exit 0, SIGNOFF OPEN |
 | of which `signoff run`'s spec check | 476 s | | same run |
+| `bash .ci/run` whole, with the repaired adiode_n (delivery rule) and its cmp bench (219 tests, 130 s) | 1,822 s (30.4 min) | 3,440 | clean clone of commit deee5f2 in /tmp/ci10, empty HOME, 2 cores (`taskset -c 0,1`); exit 0, SIGNOFF OPEN |
+| of which `signoff run`'s spec check | 1,649 s | | same run |
 
-Against the plan's 60 minutes for CI and 40 for signoff on 2 cores: about 10 minutes now, with one
-cell and one bench; the cmp bench takes most of it (above). The model study is not part of it (below).
+Against the plan's 60 minutes for CI and 40 for signoff on 2 cores: about 30 minutes since the
+delivery rule (deee5f2), with one cell and one bench; the cmp bench takes most of it (above). The model study is not part of it (below).
 
 ## Model study on ideal elements (`make study`; not in CI)
 

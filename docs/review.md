@@ -14,7 +14,7 @@ and the named run passes; the matching items stay on signoff/pending until then.
 | R4 | PCE from signed means reads over 100% when a diode sticks on | positive-part P_in outside flips; pce and eta_F 0 when no flip ran or P_out <= 0 | post-script test on a stuck-on and a clean trace; offset_inverted caught by spec:pce | op bench post-script (not built) | open |
 | R5 | the baseline runs below its comparators' supply range | afb_rect gets its own comparator supply VDDC; ratio 0 unless every baseline gate switched; cmp prints delay at 1.7 V | sweep bench's baseline toggle count; baseline maximum against 23.6 uW | benches/sweep.sp (not built); benches/cmp.sp prints delay_n_low_ns | open. Built so far: cmp bench prints delay_n_low_ns for adiode_n (docs/budget.md names the run); the hand figure is code, timflip.equations.fb_optimum: 23.64 uW at 1.061 V, 47.6 kOhm (tests/test_equations.py); model study on ideal elements (docs/model-study.md, section e, run of 2026-12-20): the ideal active full bridge's held sweep peaks at 24.37 uW at 1.104 V, 50.0 kOhm (+3.1 %, +4.0 %, +4.9 % against the hand figure; tolerance 5 %), its resistive sweep at 24.16 uW, 49.9 kOhm; four turn-ons a cycle wherever it conducts |
 | R6 | VRECT and pin B pass the 5.5 V rating | over-voltage guard; flip segment on with its switch at flip start; binding soa row | soa bench at ff_cold, open load | benches/soa.sp (not built) | open; see S1: the guard window of 5.0 to 5.3 V is not low enough. The sizer holds VRECT at 200 kOhm under the guard's lowest trip point at every corner: on the reference case it finds sizes only with that point at 5.2 V or over (none at 5.0 or 5.1 V; docs/sizer.md), so S1 needs a fix of its own |
-| R7 | CI exceeds its time on 2 cores | each sweep point simulated once a corner; both orders only at tt; budget table from measured costs | docs/budget.md with each bench's measured CPU-seconds and the whole CI time on 2 cores | docs/budget.md | open: first figures measured (signoff's checks and the cmp bench on adiode_n, docs/budget.md): the cmp bench is about 4 times over its budget line (miss:budget_cmp); the sweep, op and other benches are not built; the whole CI time on 2 cores is in docs/budget.md |
+| R7 | CI exceeds its time on 2 cores | each sweep point simulated once a corner; both orders only at tt; budget table from measured costs | docs/budget.md with each bench's measured CPU-seconds and the whole CI time on 2 cores | docs/budget.md | open: first figures measured (signoff's checks and the cmp bench on adiode_n, docs/budget.md): the cmp bench was about 4 times over its budget line and is about 12 times over since the delivery rule (C1; 3,740 CPU-s of a whole sign-off run) (miss:budget_cmp); the sweep, op and other benches are not built; the whole CI time on 2 cores is in docs/budget.md |
 | R8 | at rest one comparator sits at its trip point and its driver at mid-rail | bias only the comparator the state needs; idle output forced off; Schmitt trigger at the first stage; iq at ff_hot 5.0 V a sizer constraint | iq bench in both rest states at every corner and 5.0 V | benches/iq.sp (not built) | open. Built so far: adiode_n's EN = 0 turns its bias off and forces gd, gf and ON low; a starved Schmitt trigger follows the common-gate stage, so a comparator resting near its trip point draws at most its bias (extracted, cmp bench at B = 0 V: 0.44 uA enabled at tt 3.7 V, 0.86 uA at ff_hot 5.0 V, under 5 nA idle, in the CI run of commit cc7637a; 0.39 and 0.77 uA after the sizer lengthened the bias resistor, signoff run of 2026-12-20); its hysteresis was too small (0.01 to 2.4 mV; dropped as a miss since the delivery rule, C1, holds the gate through the comparator's dither). The case was seen again under mismatch: on 41a2b66 sample 21, whose trip point sat at -0.63 mV, drew 33.4 uA enabled at B = 0 V (cmp bench); after the repair (C3) no sample's trip point is above -9.5 mV and the enabled current is 0.62 to 1.34 uA over the corners (sign-off run of the working tree on 2026-12-21). The sizer holds iq (enabled comparator, off-state leakage of the worse state, 0.2 uA for the rest) <= 2 uA at every corner and 3.7 and 5.0 V: 1.11 uA at ff_hot 5.0 V for the reference sizes (docs/sizer.md). The case itself was seen: adiode_n's first drawing, with a plain Schmitt trigger, drew 7.0 uA at tt 5.0 V and 45.6 uA at ff_hot 5.0 V enabled at rest, its o1 resting mid-rail (cmp bench, schematic) |
 | R9 | faults listed before their parts; issues too large | a fault enters with its part and its row; brief:fault rows pending until then | signoff's faults check passing for each fault as it lands | signoff/rectifier.toml [[fault]] (none yet) | open: no fault's part is built yet; each stays a brief:fault row on signoff/pending |
 | S1 | after a flip, pin B rings past VRECT into D1's body diode: the pass device that just opened sees VRECT + 0.6 V, over 5.5 V whenever VRECT is near the guard's 5.0 to 5.3 V window | the guard's upper threshold so low that VRECT plus the clamp drop stays at or under 5.5 V at every corner (about 4.8 V at most with a release at the current's zero, 4.6 V with one 100 ns late, by the review deck), or stacked devices on pin B; iq's 5.0 V test kept in both states | soa bench at the flip ends at VRECT just under the guard, open load, every corner | benches/soa.sp (not built); review deck benches/review/case1_pin_b_ring.sp | open: the case holds (see below); flip_rect and its guard are not built. The rule is in the pending rows brief:cell:flip_rect and rectifier:spec:soa |
