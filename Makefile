@@ -1,13 +1,13 @@
 # timflip: build every netlist and layout from source, then sign off.
 #   make          the main job on the reference case: source model, netlists, layouts, signoff run
 #   make test     the tests (pytest), then the main job; .ci/run calls this
-#   make study    the model study on ideal elements (benches/study, docs/model-study.md); not in CI
+#   make study    the model study on ideal elements (benches/study, doc/model-study.md); not in CI
 #   make tables   gm/ID tables of the 5 V devices at every corner (build/tables)
 #   make size     the sizer: tables, then sizes written into xschem/*.sch, predictions in build/predict.json
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 KIT    ?= sky130A
 SPEC   ?= spec/reference.toml
-CELLS  := adiode_n
+CELLS  := adiode_n flip_ctrl
 export PYTHONPATH := $(CURDIR)/src
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)

@@ -4,10 +4,10 @@
 * VRECT 3.7 V, source on B below VSS as in a delivery: B swept 0 to -30 mV, the channel current read
 * from the drain source. Prints ron_15mv_ohm (at B = -15 mV, about the release point at tt) and
 * i_hand_ua = |release point| / Ron for the release point vrel set in .control (mV, negative; the
-* cmp bench's offset_n_mv at tt 3.7 V in the sign-off run named in docs/review.md).
+* cmp bench's offset_n_mv at tt 3.7 V in the sign-off run named in doc/design_review.rst).
 * Run from a run folder with the kit's spinit as .spiceinit:
 *   ngspice -b ../../benches/ron_dlv.sp
-* The hand figure against the cmp bench's i_rel_n_ua at tt 3.7 V is in docs/review.md (row C1).
+* The hand figure against the cmp bench's i_rel_n_ua at tt 3.7 V is in doc/design_review.rst (row C1).
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27

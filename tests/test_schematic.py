@@ -14,8 +14,8 @@ CASES = Path(__file__).resolve().parent / "cases" / "xschem"
 def test_adiode_n_netlist_builds(tmp_path):
     net = build("adiode_n", src=ROOT / "xschem", out=tmp_path)
     text = net.read_text()
-    assert ".subckt adiode_n B EN FEN ON VRECT VSS" in text
-    # the flip segment as the sizer drew it (docs/sizer.md): 160 um in 16 fingers at L 0.5 um
+    assert ".subckt adiode_n B EN FEN FON HON HOFF ON VRECT VSS" in text
+    # the flip segment as the sizer drew it (doc/sizer.md): 160 um in 16 fingers at L 0.5 um
     assert "XMPF B gf VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=160 nf=16" in text
 
 

@@ -9,8 +9,8 @@ Runs benches/study/flip.sp and fb.sp (ideal elements; they sign off nothing), on
 and one thread a run, each in its own folder build/study/NAME/, N at once. Phase 1 holds VRECT at
 each point of a fixed grid (no model chooses the points); phase 2 loads the rectifier with resistors,
 each run started at the VRECT that phase 1 found for that load, and runs a fixed count of cycles.
-Writes build/study/results.json, docs/model-study.md, docs/model-study/points.csv and the plots
-docs/model-study/*.png. A run that fails (ngspice's exit, a missing or garbled figure) is listed in
+Writes build/study/results.json, doc/model-study.md, doc/model-study/points.csv and the plots
+doc/model-study/*.png. A run that fails (ngspice's exit, a missing or garbled figure) is listed in
 the report and makes the command exit 1.
 """
 
@@ -269,7 +269,7 @@ def main(argv: list[str] | None = None) -> int:
         save(phase1 + phase2, skipped, spec, results, meta)
     from timflip import study_report
     runs, skipped, meta = load_results(results)
-    failed = study_report.write(spec, runs, skipped, meta, root / "docs")
+    failed = study_report.write(spec, runs, skipped, meta, root / "doc")
     return 1 if failed else 0
 
 

@@ -1,5 +1,5 @@
 """Post-processing of the model study (timflip.study): the analysis of its runs, the report
-docs/model-study.md, the table docs/model-study/points.csv and the plots docs/model-study/*.png.
+doc/model-study.md, the table doc/model-study/points.csv and the plots doc/model-study/*.png.
 
 analyse() works on the runs alone and is what the tests exercise; write() renders it.
 Tolerances (stated before the runs): a model holds when its maximum power and its VRECT there
@@ -385,7 +385,7 @@ def write(spec: Spec, runs, skipped: list[str], meta: dict, docs: Path) -> int:
         f"{meta.get('date', '?')}; do not edit, run it again. {len(runs)} ngspice runs ({n_ok} good), "
         f"{cpu:,.0f} CPU-s, {meta.get('wall_s', 0):,.0f} s wall with {meta.get('jobs', '?')} at once "
         f"(nproc {meta.get('nproc', '?')}). Each run lives in build/study/RUN/ (params.sp, store.sp, run.out; "
-        "not committed) and is named in docs/model-study/points.csv with its figures; a figure below names "
+        "not committed) and is named in doc/model-study/points.csv with its figures; a figure below names "
         "its run or the sweep it comes from.")
     add("")
     add("## What was simulated")
@@ -541,8 +541,8 @@ def write(spec: Spec, runs, skipped: list[str], meta: dict, docs: Path) -> int:
             "some millivolts away from the transducer's node; when the delivering diode turns on, that step drives "
             "the L-Cp loop (Z0 = sqrt(L/Cp)) with a current larger than the source's at that moment, the current "
             "reverses within the delivery's minimum on-time, and the delivery ends at once and changes the state "
-            "early. Held points lost this way: " + ", ".join(f"{d['run']}" for _, d in mis) + " (docs/review.md, "
-            "R1, holds the traces of one of them). The blanking after a flip must then last until the ring "
+            "early. Held points lost this way: " + ", ".join(f"{d['run']}" for _, d in mis) + " (the design review page, "
+            "row R1, gives the traces of one of them). The blanking after a flip must then last until the ring "
             "has decayed to well under the source's current times Z0, not only until it stops crossing the rail.")
         add("")
     add(f"The longest ring past a rail in the held runs is {worst:.1f} us; the shortest blanking run with two "

@@ -1,34 +1,53 @@
-* adiode_n_chatter.spice -- behavioural stand-in for adiode_n (tests/test_cmp_bench.py), not a design:
-* adiode_n_standin.spice without the delivery rule, so its gate follows the comparator in every mode.
-* Trip on -9 mV, off -4 mV; gates 100 ns after the on trip, 200 ns after the off trip; pass switch 2.5 kOhm
-* and body diode as in adiode_n_standin.spice. In the bench's delivery part it chatters while the
-* half-sine's current times 2.5 kOhm is below the 4 mV release point (the first and last 18 us or so):
-* turned on, B rises to -I * 2.5 kOhm above -4 mV, the comparator releases, B falls again.
-* benches/cmp.sp must print dlv_edges_n > 1 (a row holding it at 1 fails) and exit 0.
-.subckt adiode_n B EN FEN ON VRECT VSS
-Bc   nc  0 V = v(VSS) - v(B)
-S1   ns  0 nc 0 scmp
-.model scmp sw vt=6.5m vh=2.5m ron=1 roff=1e9
-Vone one 0 1
-R1   one ns 1k
-Bs   s   0 V = u(0.5 - v(ns))
-Cx   x   0 1p
-Rx   x   0 1e12
-Bx   0   x I = 1p/100n*v(s)*min(1, max(0, (1.1 - v(x))/1m)) - 1p/200n*(1 - v(s))*min(1, max(0, v(x)/1m))
-Bg   g   0 V = v(s)*u(v(x) - 1) + (1 - v(s))*u(v(x) - 0.1)
-Ben  ena  0 V = u(v(EN,VSS) - 0.5*v(VRECT,VSS))
+* adiode_n_chatter.spice -- behavioural stand-in of adiode_n for tests/test_cmp_bench.py, not a design
+* adiode_n_standin.spice with a 25 Ohm pass switch, whose HOFF takes effect on its delivery
+* gate 5 us after it rises. In a delivery the switch drops under 2 mV, below the 4 mV release
+* point, so the comparator turns on again before the hold takes effect.
+.subckt adiode_n B EN FEN FON HON HOFF ON VRECT VSS
+* input levels
+Bena ena  0 V = u(v(EN,VSS) - 0.5*v(VRECT,VSS))
 Bfen fena 0 V = u(v(FEN,VSS) - 0.5*v(VRECT,VSS))
-Bgd  gdi 0 V = v(VRECT,VSS) * v(ena) * v(g)
-Rgd  gdi gd 1k
-Cgd  gd  0 1p
-Bgf  gfi 0 V = v(VRECT,VSS) * v(ena) * v(g) * v(fena)
-Rgf  gfi gf 1k
-Cgf  gf  0 1p
-Eon  ON VSS gd 0 1
-Bq   VRECT VSS I = 1u * v(ena)
-Bsc  sc  0 V = v(gd,VSS)/v(VRECT,VSS)
-Sp   B   VSS sc 0 spass
-.model spass sw vt=0.25 vh=0.05 ron=2.5k roff=1e12
-Dbd  VSS B dbody
+Bfon fona 0 V = u(v(FON,VSS) - 0.5*v(VRECT,VSS))
+Bhon hona 0 V = u(v(HON,VSS) - 0.5*v(VRECT,VSS))
+Bhof hofa 0 V = u(v(HOFF,VSS) - 0.5*v(VRECT,VSS))
+
+* reference node cg, held at VSS
+Rcg  cg   VSS 1k
+
+* comparator on cg - B, on above 9 mV and off below 4 mV
+Bc   nc   0 V = v(cg) - v(B)
+S1   ns   0 nc 0 scmp
+.model scmp sw vt=6.5m vh=2.5m ron=1 roff=1e9
+Vone one  0 1
+R1   one  ns 1k
+Bs   s    0 V = u(0.5 - v(ns))
+
+* delay, 100 ns on and 200 ns off
+Cx   x    0 1p
+Rx   x    0 1e12
+Bx   0    x I = 1p/100n*v(s)*min(1, max(0, (1.1 - v(x))/1m)) - 1p/200n*(1 - v(s))*min(1, max(0, v(x)/1m))
+Bg   g    0 V = v(ena)*(v(s)*u(v(x) - 1) + (1 - v(s))*u(v(x) - 0.1))
+
+* HOFF 5 us late on its rising edge: hd rises 1 V in 10 us while HOFF is high, resets in 10 ns
+Chd  hd   0 1p
+Rhd  hd   0 1e12
+Bhd  0    hd I = 1p/10u*v(hofa)*min(1, max(0, (1.1 - v(hd))/1m)) - 1p/10n*(1 - v(hofa))*min(1, max(0, v(hd)/1m))
+
+* gates and ON through 1 kOhm into 1 pF
+Bgd  gdi  0 V = v(VRECT,VSS)*v(ena)*(1 - u(v(hd) - 0.5))*max(v(g), v(hona))
+Rgd  gdi  gd 1k
+Cgd  gd   0 1p
+Bgf  gfi  0 V = v(VRECT,VSS)*v(ena)*v(fena)*max(v(g), v(fona))
+Rgf  gfi  gf 1k
+Cgf  gf   0 1p
+Bon  oni  0 V = v(VRECT,VSS)*v(g)
+Ron  oni  ON 1k
+Con  ON   0 1p
+
+* supply current, pass switch on gd, body diode
+Bq   VRECT VSS I = 1u*v(ena)
+Bsc  sc   0 V = v(gd,VSS)/v(VRECT,VSS)
+Sp   B    VSS sc 0 spass
+.model spass sw vt=0.25 vh=0.05 ron=25 roff=1e12
+Dbd  VSS  B dbody
 .model dbody d is=1e-14 n=1
 .ends

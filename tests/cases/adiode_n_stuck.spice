@@ -1,37 +1,53 @@
-* adiode_n_stuck.spice -- behavioural stand-in for adiode_n (tests/test_cmp_bench.py), not a design:
-* adiode_n_standin.spice whose delivery gate, once on, never releases: with FEN low gd is the comparator
-* or q1 (set at the first turn-on, cleared while EN is low or FEN is high). Parts with FEN high as in
-* adiode_n_standin.spice. In the bench's delivery part gd rises once and is still high when the half-sine
-* ends: benches/cmp.sp must say 'cmp: error:', print no dlv_ figure and exit 1 (its trip ramps, under
-* the delivery rule as well, fail too).
-.subckt adiode_n B EN FEN ON VRECT VSS
-Bc   nc  0 V = v(VSS) - v(B)
-S1   ns  0 nc 0 scmp
-.model scmp sw vt=6.5m vh=2.5m ron=1 roff=1e9
-Vone one 0 1
-R1   one ns 1k
-Bs   s   0 V = u(0.5 - v(ns))
-Cx   x   0 1p
-Rx   x   0 1e12
-Bx   0   x I = 1p/100n*v(s)*min(1, max(0, (1.1 - v(x))/1m)) - 1p/200n*(1 - v(s))*min(1, max(0, v(x)/1m))
-Bg   g   0 V = v(s)*u(v(x) - 1) + (1 - v(s))*u(v(x) - 0.1)
-Ben  ena  0 V = u(v(EN,VSS) - 0.5*v(VRECT,VSS))
+* adiode_n_stuck.spice -- behavioural stand-in of adiode_n for tests/test_cmp_bench.py, not a design
+* adiode_n_standin.spice whose comparator, once on while armed (HOFF and FEN low), stays on
+* until EN falls. It never releases.
+.subckt adiode_n B EN FEN FON HON HOFF ON VRECT VSS
+* input levels
+Bena ena  0 V = u(v(EN,VSS) - 0.5*v(VRECT,VSS))
 Bfen fena 0 V = u(v(FEN,VSS) - 0.5*v(VRECT,VSS))
-Bdl  dla  0 V = v(ena)*(1 - v(fena))
-Cq1  q1  0 1p
-Rq1  q1  0 1e12
-Bq1  0   q1 I = 1p/10n*v(dla)*u(v(g) - 0.5)*min(1, max(0, (1.1 - v(q1))/1m)) - 1p/10n*(1 - v(dla))*min(1, max(0, v(q1)/1m))
-Bgd  gdi 0 V = v(VRECT,VSS) * v(ena) * (v(fena)*v(g) + (1 - v(fena))*max(v(g), u(v(q1) - 0.5)))
-Rgd  gdi gd 1k
-Cgd  gd  0 1p
-Bgf  gfi 0 V = v(VRECT,VSS) * v(ena) * v(g) * v(fena)
-Rgf  gfi gf 1k
-Cgf  gf  0 1p
-Eon  ON VSS gd 0 1
-Bq   VRECT VSS I = 1u * v(ena)
-Bsc  sc  0 V = v(gd,VSS)/v(VRECT,VSS)
-Sp   B   VSS sc 0 spass
+Bfon fona 0 V = u(v(FON,VSS) - 0.5*v(VRECT,VSS))
+Bhon hona 0 V = u(v(HON,VSS) - 0.5*v(VRECT,VSS))
+Bhof hofa 0 V = u(v(HOFF,VSS) - 0.5*v(VRECT,VSS))
+
+* reference node cg, held at VSS
+Rcg  cg   VSS 1k
+
+* comparator on cg - B, on above 9 mV and off below 4 mV
+Bc   nc   0 V = v(cg) - v(B)
+S1   ns   0 nc 0 scmp
+.model scmp sw vt=6.5m vh=2.5m ron=1 roff=1e9
+Vone one  0 1
+R1   one  ns 1k
+Bs   s    0 V = u(0.5 - v(ns))
+
+* delay, 100 ns on and 200 ns off
+Cx   x    0 1p
+Rx   x    0 1e12
+Bx   0    x I = 1p/100n*v(s)*min(1, max(0, (1.1 - v(x))/1m)) - 1p/200n*(1 - v(s))*min(1, max(0, v(x)/1m))
+Bg   g    0 V = v(ena)*(v(s)*u(v(x) - 1) + (1 - v(s))*u(v(x) - 0.1))
+
+* latch: q sets in 10 ns once g is high while armed (HOFF and FEN low) and resets while EN is low
+Cq   q    0 1p
+Rq   q    0 1e12
+Bql  0    q I = 1p/10n*v(ena)*(1 - v(fena))*(1 - v(hofa))*v(g)*min(1, max(0, (1.1 - v(q))/1m)) - 1p/10n*(1 - v(ena))*min(1, max(0, v(q)/1m))
+Bgq  gq   0 V = max(v(g), u(v(q) - 0.5))
+
+* gates and ON through 1 kOhm into 1 pF
+Bgd  gdi  0 V = v(VRECT,VSS)*v(ena)*(1 - v(hofa))*max(v(gq), v(hona))
+Rgd  gdi  gd 1k
+Cgd  gd   0 1p
+Bgf  gfi  0 V = v(VRECT,VSS)*v(ena)*v(fena)*max(v(g), v(fona))
+Rgf  gfi  gf 1k
+Cgf  gf   0 1p
+Bon  oni  0 V = v(VRECT,VSS)*v(gq)
+Ron  oni  ON 1k
+Con  ON   0 1p
+
+* supply current, pass switch on gd, body diode
+Bq   VRECT VSS I = 1u*v(ena)
+Bsc  sc   0 V = v(gd,VSS)/v(VRECT,VSS)
+Sp   B    VSS sc 0 spass
 .model spass sw vt=0.25 vh=0.05 ron=2.5k roff=1e12
-Dbd  VSS B dbody
+Dbd  VSS  B dbody
 .model dbody d is=1e-14 n=1
 .ends

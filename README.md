@@ -7,21 +7,32 @@ batteryless vibration tags for rotating machinery, whose wake-up receiver runs f
 rectifier's output rail VRECT.
 
 The plan is architecture.md (shared with the project); faults found in it and their fixes are
-tracked in docs/review.md; measured costs of each run are in docs/budget.md.
+tracked in doc/design_review.rst; measured costs of each run are in doc/budget.md.
 
 ## What is built so far
 
 | cell | what | state |
 |---|---|---|
-| adiode_n | ground-referred active diode: common-gate comparator COM_N with a preset offset, starved Schmitt trigger, the delivery rule (one turn-on and one release per delivery: latches seen and done, a minimum on-time, re-armed by EN), drivers, NMOS pass device in two segments (delivery 0.61 um, flip 160 um at L 0.5 um, and the bias resistor's length, all set by the sizer), bias enable (EN) and flip enable (FEN) | xschem schematic and symbol; layout built from source, clean in signoff's drc, lvs and pex; cmp bench (benches/cmp.sp) on the extracted netlist at five corners and 30 mismatch samples, with a delivery part (half-sine 70 uA from B) and the project's own rows on its edge count, release current and release point (signoff/rectifier.toml; docs/review.md C1 to C3) |
+| adiode_n | ground-referred active diode (62 devices): common-gate comparator COM_N with a preset offset, starved Schmitt trigger, gates gd = EN.!HOFF.(s2 + HON) and gf = EN.FEN.(s2 + FON), drivers, NMOS pass device in two segments (delivery 0.61 um, flip 160 um at L 0.5 um, and the bias resistor's length, all set by the sizer); ON is the comparator's state | xschem schematic and symbol; layout built from source (15,583 um2), clean in signoff's drc, lvs and pex; cmp bench (benches/cmp.sp) with flip_ctrl on the extracted netlists at five corners and 30 mismatch samples: trip points, delays, iq, a delivery part, a VRECT-step part; own rows on edges, release current, release point, time from turn-on to release and turn-ons by a VRECT step (signoff/rectifier.toml; doc/design_review.rst C1 to C3, D2, D5) |
+| flip_ctrl | control, first part (82 devices): the delivery rule for both diodes. Per diode an arming input ARM and the comparator's state ON in, hold on (HON) and hold off (HOFF) out: the first turn-on is latched and held for a minimum on-time of 2.4 to 8.2 us at 3.7 and 5.0 V, the first release after it is latched and held until ARM falls | xschem schematic and symbol; layout built from source (7,718 um2), clean in drc, lvs and pex; fctrl bench (benches/fctrl.sp): the hold outputs against a table of input sequences and the minimum on-time, at five corners and VRECT 1.7, 3.7 and 5.0 V |
 
 | source model | spec/reference.toml (the reference case, each value once, with its unit), timflip.spec (reads and checks it), timflip.source (the transducer subcircuit `transducer A B VSS` that every bench includes, written to build/source/transducer.spice by `make source`) | open-circuit amplitude 2.227 V in ngspice against 2.228 V by hand (tests/test_source.py) |
 | equations | timflip.equations: eq. (2) of the reference paper as printed, the charge-balance model, the RLC flip relation, the ideal full bridge, Voc; `timflip predict` prints them | tests against the paper's 82.7 uW at 3.71 V and hand calculations (tests/test_equations.py) |
 | gm/ID tables | timflip.gmid: nfet_g5v0d10v5 and pfet_g5v0d10v5 at the five corners, one ngspice process and one model load a corner (`timflip tables` or `make tables`, into build/tables); lookup by VGS or gm/ID, worst corner | direct operating points of two sized devices at every corner within 0.7 % of the tables, Ron W at tt within 1 % of the figures measured earlier (tests/test_gmid.py) |
-| sizer | timflip.sizer (`timflip size spec/reference.toml`, `make size`): SLSQP from seeded starts over the comparator bias, the flip and delivery segments of both diodes and both flip switches; charge-balance power less control power; flip efficiency, guard, delay, iq, area and release-current constraints at every corner; writes the cells that exist through xschem/sizes.toml and predictions to build/predict.json (docs/sizer.md) | tests/test_sizer.py: a known optimum, an infeasible case, each term against a hand calculation, each constraint just past its bound, the committed schematic re-sized byte for byte; the re-sized adiode_n's comparator within 3.4 % of the prediction at every corner (docs/sizer.md) |
-| model study | benches/study (the series flip and the active full bridge on ideal elements, control in XSPICE digital primitives), timflip.study (runs them), timflip.study_report (fit, tables, plots); `make study` writes docs/model-study.md | run on demand with `make study`, not in CI (its cost is in docs/budget.md); its post-processing is tested on committed outputs and synthetic runs, and one point of each deck against the hand calculation |
+| sizer | timflip.sizer (`timflip size spec/reference.toml`, `make size`): SLSQP from seeded starts over the comparator bias, the flip and delivery segments of both diodes and both flip switches; charge-balance power less control power; flip efficiency, guard, delay, iq, area and release-current constraints at every corner; writes the cells that exist through xschem/sizes.toml and predictions to build/predict.json (doc/sizer.md) | tests/test_sizer.py: a known optimum, an infeasible case, each term against a hand calculation, each constraint just past its bound, the committed schematic re-sized byte for byte; the re-sized adiode_n's comparator within 3.4 % of the prediction at every corner (doc/sizer.md) |
+| model study | benches/study (the series flip and the active full bridge on ideal elements, control in XSPICE digital primitives), timflip.study (runs them), timflip.study_report (fit, tables, plots); `make study` writes doc/model-study.md | run on demand with `make study`, not in CI (its cost is in doc/budget.md); its post-processing is tested on committed outputs and synthetic runs, and one point of each deck against the hand calculation |
 
 Everything not built or not met yet is listed, a row each with its reason, in signoff/pending.
+
+## Choosing a bench's tolerances
+
+    signoff extract signoff/rectifier.toml adiode_n flip_ctrl
+    python3 -m timflip.converge benches/cmp.sp --corner tt:27 --corner ff:125 --vdd 3.7 --vdd 5.0 --jobs 6
+
+runs a bench standalone on the extracted cells with its own `option` line, with Gear at reltol 1e-3
+and with ngspice's defaults, one run folder each under build/converge, and prints for every corner
+and setting the largest difference of any printed figure against the bench's own setting, the
+CPU-seconds, and the cheapest setting that stays within 2 % everywhere (doc/budget.md).
 
 ## What the models say
 
@@ -35,7 +46,7 @@ checks a spec file alone; a bad field gives one line naming it and exit 1.
 
     timflip size spec/reference.toml                       # needs build/tables (make tables)
 
-sizes the block (docs/sizer.md): it prints each start's progress, the sizes with the instances they
+sizes the block (doc/sizer.md): it prints each start's progress, the sizes with the instances they
 set, the power budget at tt, eta_F, VRECT, power, iq and delay at each corner and each constraint
 with its worst corner and margin; writes xschem/adiode_n.sch (a re-run on the same inputs leaves
 it as it is) and build/predict.json. `--no-write` predicts only; `--benchmark` also times one
@@ -64,7 +75,7 @@ held sweep point of the model study. A spec no size meets gives one line naming 
 Other targets: `make source`, `make netlists`, `make layouts`, `make signoff`, `make clean`,
 `make tables` (gm/ID tables, build/tables; JOBS corners at once), `make size` (tables, then the
 sizer), and
-`make study` (the model study on ideal elements, docs/model-study.md; STUDY_JOBS runs at once, one
+`make study` (the model study on ideal elements, doc/model-study.md; STUDY_JOBS runs at once, one
 ngspice thread each).
 
 ## Layout of the repository
@@ -74,6 +85,7 @@ ngspice thread each).
                                                 hold decks on ideal elements, which sign off nothing
     layout/     Magic Tcl, klayout.db scripts and floorplans, one per cell
     signoff/    rectifier.toml, rectifier.limits.toml (a copy of the locked specification), pending
-    docs/       review.md, budget.md   tests/    pytest; cases/ (own inputs), fixtures/, faults/
+    doc/        design_review.rst, budget.md
+    tests/      pytest; cases/ (own inputs), fixtures/, faults/
 
 Nothing built is committed: GDS, extraction output and waveforms live under build/.

@@ -1,6 +1,6 @@
 # Model study on ideal elements
 
-Written by `make study` (`python3 -m timflip.study run`, then `python3 -m timflip.study report`) from the runs of 2026-12-20; do not edit, run it again. 172 ngspice runs (172 good), 3,738 CPU-s, 834 s wall with 7 at once (nproc 8). Each run lives in build/study/RUN/ (params.sp, store.sp, run.out; not committed) and is named in docs/model-study/points.csv with its figures; a figure below names its run or the sweep it comes from.
+Written by `make study` (`python3 -m timflip.study run`, then `python3 -m timflip.study report`) from the runs of 2026-12-20; do not edit, run it again. 172 ngspice runs (172 good), 3,738 CPU-s, 834 s wall with 7 at once (nproc 8). Each run lives in build/study/RUN/ (params.sp, store.sp, run.out; not committed) and is named in doc/model-study/points.csv with its figures; a figure below names its run or the sweep it comes from.
 
 ## What was simulated
 
@@ -94,7 +94,7 @@ Blanking runs (flip_blank_eE_v5_bTu): VRECT 5 V held, the blanking interval cut 
 | 0.70 | 1423 | 0 | 294 | 2 | 2 |
 | 0.80 | 1861 | 0 | 0 | 2 | 2 |
 
-At low VRECT the next delivery starts sooner after a flip, while the ring's residue still holds pin B some millivolts away from the transducer's node; when the delivering diode turns on, that step drives the L-Cp loop (Z0 = sqrt(L/Cp)) with a current larger than the source's at that moment, the current reverses within the delivery's minimum on-time, and the delivery ends at once and changes the state early. Held points lost this way: flip_held_e0.80_v0.5, flip_held_e0.80_v1, flip_held_e0.80_v1.5 (docs/review.md, R1, holds the traces of one of them). The blanking after a flip must then last until the ring has decayed to well under the source's current times Z0, not only until it stops crossing the rail.
+At low VRECT the next delivery starts sooner after a flip, while the ring's residue still holds pin B some millivolts away from the transducer's node; when the delivering diode turns on, that step drives the L-Cp loop (Z0 = sqrt(L/Cp)) with a current larger than the source's at that moment, the current reverses within the delivery's minimum on-time, and the delivery ends at once and changes the state early. Held points lost this way: flip_held_e0.80_v0.5, flip_held_e0.80_v1, flip_held_e0.80_v1.5 (the design review page, row R1, gives the traces of one of them). The blanking after a flip must then last until the ring has decayed to well under the source's current times Z0, not only until it stops crossing the rail.
 
 The longest ring past a rail in the held runs is 95.4 us; the shortest blanking run with two state changes at every eta_F run is 100 us. The control's blanking of 200 us (architecture 3.3, rule 2) covers both on ideal elements, but not the low-VRECT deliveries above. The ring on the built block also depends on the body diodes that clamp it (second review S1) and on the real switch's resistance, which sets tau; the op bench's state-change count checks it there (R1).
 

@@ -1,0 +1,163 @@
+# Run costs against the budget
+
+Sign-off must fit in 4,800 CPU-seconds, and the whole of CI in 60 minutes on 2 cores with sign-off
+taking at most 40 of them (the architecture, section 9). This page gives the budget lines and the
+measured cost of every run that exists so far. Each figure names the run that made it, so you can
+repeat it with the command given.
+
+Unless a row says otherwise, the runs were made on a machine with `nproc` = 8, ngspice 45, Magic
+8.3.629 and KLayout 0.30.8 (venv) and 0.30.12 (system), with one thread per ngspice run.
+CPU-seconds are user plus system time from `/usr/bin/time`.
+
+Sign-off run C is `signoff run signoff/rectifier.toml -j 7` of the working tree on 2026-12-21 whose
+cells and benches the lean adiode_n commit holds. Runs A and B of that day came before the last
+changes to the comparator's trigger, flip_ctrl's latch done and the cmp bench's tolerances.
+
+## Budget lines
+
+| item | runs (5 corners) | CPU-s a run (target) | CPU-s |
+|---|---|---|---|
+| cmp, both diodes | 2 x (10 + 30 mismatch) | 15 corner, 10 mismatch | 900 |
+| iq | 10 | 5 | 50 |
+| op (3 cycles of flip_rect from a preset state) | 5 + 30 mismatch | 25 | 875 |
+| sweep, flip 6 points + baseline 5 points | 55 | 25 flip, 8 baseline | 950 |
+| soa (open load; sweep ends read from the sweep) | 5 | 25 | 125 |
+| faults: flip_switch_tenth, offset_inverted (op at 5 corners each), pass_shrunk (the sweep) | 65 | as above | 1,200 |
+| both orders: the held sweep at tt ascending and descending | 2 x 6 points | 25 | 300 |
+| coldstart (stretch) | 5, stopped on event | 80 | 400 |
+| total | | | 4,800 |
+
+| cell | target area (um2) | devices | area (um2) | run |
+|---|---|---|---|---|
+| adiode_n | 10,000 | 62 | 15,583 | sign-off run C |
+| flip_ctrl (with the guard, power-on detector and start-up path) | 8,000 | 82 (delivery rule only) | 7,718 | sign-off run C |
+| flip_rect | 40,000 (specification 50,000) | not built | | |
+
+## cmp bench since the lean adiode_n
+
+Every figure of a bench must agree within 2 % between the sign-off tolerances and Gear at reltol
+1e-3 (the architecture, section 3.1). The convergence run compares every figure the cmp bench prints
+on the lean adiode_n with flip_ctrl's delivery rule at three settings, against the tightest.
+The run below is `python3 -m timflip.converge benches/cmp.sp --corner tt:27 --corner ff:125 --vdd 3.7
+--vdd 5.0 --jobs 6` on the extracted cells of sign-off run C (2026-12-21), six runs at once on 8 cores
+with the kit's `.lib` line, so its CPU-seconds are higher than in a sign-off run. A failed run is one
+that stopped on a check of the bench itself; its figures that it did print are compared all the same.
+
+| setting | corner, VRECT | largest figure difference against the tightest | CPU-s a corner run |
+|---|---|---|---|
+| Gear, reltol 1e-4, trtol 1, chgtol 1e-15 (present) | tt, 3.7 V | reference | 74.8 |
+| Gear, reltol 1e-4, trtol 1, chgtol 1e-15 (present) | tt, 5.0 V | reference | 73.5 |
+| Gear, reltol 1e-4, trtol 1, chgtol 1e-15 (present) | ff 125 C, 3.7 V | reference | 70.5 |
+| Gear, reltol 1e-4, trtol 1, chgtol 1e-15 (present) | ff 125 C, 5.0 V | reference | 71.3 |
+| Gear, reltol 1e-3 | tt, 3.7 V | 100 % (dlv_edges_n 2 against 1); delays 3.4 to 5.6 % | 34.3 |
+| Gear, reltol 1e-3 | tt, 5.0 V | failed (release current undecided); delays 1.9 to 5.6 % | 37.9 |
+| Gear, reltol 1e-3 | ff 125 C, 3.7 V | 400 % (dlv_edges_n 5 against 1); delay_n_low_ns 9.0 % | 39.2 |
+| Gear, reltol 1e-3 | ff 125 C, 5.0 V | failed (release current undecided); delay_n_low_ns 9.0 % | 38.7 |
+| ngspice defaults | tt, 3.7 V | failed (release current undecided); delay_n_low_ns 5.8 % | 36.5 |
+| ngspice defaults | tt, 5.0 V | failed (release current undecided); delays 4.6 to 5.8 % | 35.6 |
+| ngspice defaults | ff 125 C, 3.7 V | failed (gates in the wrong state in the delay steps) | 37.0 |
+| ngspice defaults | ff 125 C, 5.0 V | 400 % (dlv_edges_n 5 against 1); i_rel_n_ua 19.4 % | 34.8 |
+
+Only the present setting stays within 2 %, so the bench keeps it. At the looser settings the delivery
+counts 2 to 5 gate edges, because flip_ctrl's latches change state inside one long time step (its
+pending row names the case), and the delays move by up to 9 %.
+
+Repeated alone with signoff's header (five at once on 8 cores), a corner run of sign-off run C costs
+40 to 44 CPU-s (tt and ss 125 C, 3.7 V) against the target of 15, and a mismatch run 27 CPU-s (samples 1
+and 14) against 10. The fctrl bench costs 7.7 CPU-s a run (tt, 3.7 V). The whole of run C
+(`signoff run signoff/rectifier.toml -j 7`: drc, lvs, pex, 10 corner and 30 mismatch cmp runs, 15 fctrl
+runs) took 1,383 CPU-s (22 min 51 s user, 12 s system) in 3 min 23 s on 8 cores.
+
+With the delivery rule inside adiode_n the bench cost more than ten times its line. Those figures
+are kept in the design review, findings R7 and D8.
+
+## Earlier cmp and sign-off runs
+
+Sign-off of adiode_n's first drawing (layout of commit "adiode_n layout with rails", 53 devices,
+9,753 um2):
+
+| check | CPU-s | wall s | run |
+|---|---|---|---|
+| lock | 1.8 | 0.9 | `signoff run signoff/rectifier.toml --only lock` |
+| drc (KLayout deck and Magic full rules) | 14.3 | 10.3 | `... --only drc` |
+| lvs | 4.3 | 3.5 | `... --only lvs` |
+| pex | 4.1 | 3.3 | `... --only pex` |
+| whole run (lock, drc, lvs, pex, spec with 40 cmp runs) | 1,300 | 177 on 8 cores | `signoff run signoff/rectifier.toml` |
+
+On that drawing a cmp corner run cost 25.7 to 32.7 CPU-s and a mismatch run 29.2 CPU-s (each deck
+of the whole run above run again alone, `/usr/bin/time ngspice -b run.sp`). The bench came to about
+1,170 CPU-s, about 4 times the 300 CPU-s then budgeted for cmp and iq. Building from source
+took 0.4 CPU-s for the netlist and 3.1 CPU-s for the layout (`make -B netlists`, `make -B layouts`).
+
+Loading the kit's models is cheap inside sign-off. An operating point with signoff's own header and
+start-up file takes 0.65 CPU-s (2026-12-21), while a standalone deck's `.lib` line costs about
+7.5 CPU-s (a deck of two devices, 2026-12-20).
+
+Three cycles of one diode on the reference transducer (the half-wave review deck, case 3 of the
+review decks guide) cost 67.0 CPU-s at ngspice's defaults and 220.3 CPU-s at the cmp bench's
+tolerances, against 25 CPU-s for a three-cycle flip_rect run.
+
+## CI
+
+| what | wall | CPU-s | run |
+|---|---|---|---|
+| `bash .ci/run` whole: venv, pytest (25 tests, 21 s), netlist and layout build, `signoff run` | 630 s (10.5 min) | 1,199 | clean clone of commit b542912 in /tmp/fresh, empty HOME, 2 cores: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`; exit 0, SIGNOFF OPEN |
+| of which `signoff run`'s spec check | 589 s | | same run |
+| `bash .ci/run` whole, with the source model, equations and model study's tests (155 tests, 33 s) | 608 s (10.1 min) | 1,128 | clean clone of commit 31dc88f in /tmp/ci4, empty HOME, 2 cores (`taskset -c 0,1`); exit 0, SIGNOFF OPEN |
+| of which `signoff run`'s spec check | 535 s | | same run |
+| `bash .ci/run` whole, with the gm/ID tables' and the sizer's tests (216 tests, 122 s) and adiode_n as the sizer drew it | 642 s (10.7 min) | 1,137 | clean clone of commit dd05efe in /tmp/ci6, empty HOME, 2 cores (`taskset -c 0,1`); exit 0, SIGNOFF OPEN |
+| of which `signoff run`'s spec check | 476 s | | same run |
+| `bash .ci/run` whole, with the delivery rule inside adiode_n and its cmp bench (219 tests, 130 s) | 1,822 s (30.4 min) | 3,440 | clean clone of commit deee5f2 in /tmp/ci10, empty HOME, 2 cores (`taskset -c 0,1`); exit 0, SIGNOFF OPEN |
+| of which `signoff run`'s spec check | 1,649 s | | same run |
+
+The model study is not part of CI.
+
+## Model study on ideal elements (`make study`)
+
+Run of 2026-12-20 (`python3 -m timflip.study run --jobs 7`, one ngspice thread a run): 172 runs,
+3,738 CPU-s of ngspice (user plus system of each run, read by timflip.study), 834 s wall. The whole
+command under `/usr/bin/time` took 3,488 s user and 254 s system, 13 min 57 s wall.
+
+| runs | count | CPU-s | CPU-s a run |
+|---|---|---|---|
+| series flip, VRECT held (6 eta_F x 18 VRECT, 3 cycles) | 108 | 1,023 | 9.5 |
+| full bridge, VRECT held (12 VRECT, 3 cycles) | 12 | 23 | 1.9 |
+| series flip, blanking cut short (3 eta_F x 5 intervals, 3 cycles) | 15 | 1,744 | 116 |
+| series flip, resistive (31 loads, 8 cycles) | 31 | 902 | 29 |
+| full bridge, resistive (6 loads, 8 cycles) | 6 | 45 | 7.6 |
+
+Four of the blanking runs (2 us at every eta_F, 10 us at 0.6, 30 us at 0.7) cost 1,466 CPU-s
+between them, because the ring fires the control 290 to 1,910 times a cycle. The whole study would
+take about 31 minutes on CI's 2 cores, so CI runs only its post-processing tests on committed
+outputs (tests/cases/study) and synthetic runs, and one held point of each deck against the hand
+calculation (tests/test_study_decks.py, about 4 s).
+
+The flip decks use ngspice's trapezoidal rule, because Gear damps the 5.7 MHz L-C_pin ring. On the
+held run at eta_F 0.8 and 5.0 V of the first study run, Gear put the ring past the rail for 15 us
+against 94 us with the trapezoidal rule and 95 us by hand. The full-bridge decks use Gear, because
+with a store capacitor the trapezoidal rule stopped on 'time step too small' (30 and 80 kOhm) or ran
+200 to 600 CPU-s a run to a wrong power (40, 50, 65 kOhm) in the first study run. With Gear the same
+loads take 6 to 7 CPU-s.
+
+## gm/ID tables (`make tables`)
+
+Run of 2026-12-20 (`python3 -m timflip.gmid --jobs 5`): one ngspice process a corner, both devices
+at 8 lengths (0.5 to 4 um), 9 VDS values and 501 VGS points. The CPU-seconds are read by
+timflip.gmid and written into build/tables/CORNER.json.
+
+| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot | all |
+|---|---|---|---|---|---|---|
+| CPU-s | 10.1 | 11.5 | 9.6 | 10.6 | 10.8 | 52.6 (12 s wall) |
+
+That is about a sixth of the target of 60 CPU-s a corner. Loading the kit's models is most of it,
+since an operating point of two devices alone took 8.3 CPU-s at tt.
+
+## Sizer (`timflip size`, `make size`)
+
+In one run of `timflip size spec/reference.toml --no-write --benchmark` (2026-12-20, nothing else
+running), the sizer took 24.3 CPU-s for 8 SLSQP starts over 5 variables, with every corner at each
+evaluation, and then 128 roundings. Right after, in the same run, one held sweep point of the model
+study on ideal elements (benches/study/flip.sp, 3 cycles, eta_F 0.683 and VRECT 4.958 V, the sizer's
+tt figures) took 10.5 CPU-s. The whole sizing therefore costs about two ideal-element sweep points
+(ratio 2.3). The plain run that wrote the schematics took 19.3 CPU-s, and the tests of
+tests/test_sizer.py take about 55 s, most of it the two runs on the session's real tables.
