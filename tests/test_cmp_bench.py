@@ -2,18 +2,13 @@
 
 import math
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from benchrun import LIB, ROOT, run_bench
+
 DECK = ROOT / "benches" / "cmp.sp"
-CASES = ROOT / "tests" / "cases"
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
-LINE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)", re.M)
-LIB = re.compile(r"^\.lib .*$", re.M)
 CG_NOTE = re.compile(r"largest excursion of xdut\.cg (\S+) mV")
 
 TRIP = ("trip_on_n_mv", "trip_off_n_mv", "offset_n_mv")
@@ -36,36 +31,10 @@ def run_deck(tmp_path, standin, models="corner", control="flip_ctrl_standin.spic
     """Run the deck once on a stand-in of adiode_n and the flip_ctrl stand-in.
 
     models "corner" or "mismatch" replaces the deck's .lib line by MC_MM_SWITCH = 0 or 1, as signoff's
-    header sets it. standin or control None places a netlist without that cell. Returns the exit code,
-    the whole output and the printed figures."""
-    print(f"cmp bench: {standin or 'no adiode_n'}, {models} run", flush=True)
-    (tmp_path / "benches").mkdir()
-    deck, n = LIB.subn(".param MC_MM_SWITCH=%d" % (models == "mismatch"), DECK.read_text())
-    assert n == 1, "the deck's .lib line was not found"
-    (tmp_path / "benches" / "cmp.sp").write_text(deck)
-    netlist = tmp_path / "build" / "netlist"
-    netlist.mkdir(parents=True)
-    if standin is None:
-        (netlist / "adiode_n.spice").write_text("* no adiode_n here\n")
-    else:
-        shutil.copy(CASES / standin, netlist / "adiode_n.spice")
-    if control is None:
-        (netlist / "flip_ctrl.spice").write_text("* no flip_ctrl here\n")
-    else:
-        shutil.copy(CASES / control, netlist / "flip_ctrl.spice")
-    run = tmp_path / "run"
-    run.mkdir()
-    (run / ".spiceinit").write_text(SPICEINIT)
-    proc = subprocess.run(["ngspice", "-b", "../benches/cmp.sp"], cwd=run, capture_output=True, text=True,
-                          env={"PATH": "/usr/local/bin:/usr/bin:/bin", "OMP_NUM_THREADS": "1"})
-    out = proc.stdout + proc.stderr
-    (run / "run.log").write_text(out)
-    figures = {}
-    for name, value in LINE.findall(proc.stdout):
-        if not name.startswith("m_"):
-            figures[name] = float(value)
-    print(f"cmp bench: exit {proc.returncode}, {len(figures)} figures", flush=True)
-    return proc.returncode, out, figures
+    header sets it. standin or control None places a netlist without that cell."""
+    print(f"cmp bench: {models} run", flush=True)
+    return run_bench(tmp_path, "cmp", {"adiode_n": standin, "flip_ctrl": control},
+                     ".param MC_MM_SWITCH=%d" % (models == "mismatch"))
 
 
 def delivery_by_hand():

@@ -1,18 +1,9 @@
 """Tests of benches/fctrl.sp on behavioural stand-ins of flip_ctrl"""
 
-import re
-import shutil
-import subprocess
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-DECK = ROOT / "benches" / "fctrl.sp"
-CASES = ROOT / "tests" / "cases"
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
-LINE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)", re.M)
-LIB = re.compile(r"^\.lib .*$", re.M)
+from benchrun import run_bench
+
 HALF_N = ("fc_errors_n", "ton_min_n_us")
 HALF_P = ("fc_errors_p", "ton_min_p_us")
 
@@ -21,35 +12,8 @@ TON_STANDIN_US = 4.0
 
 
 def run_deck(tmp_path, standin):
-    """Run the deck on one stand-in without models; return (exit code, output, figures)."""
-    (tmp_path / "benches").mkdir()
-    deck, count = LIB.subn("", DECK.read_text())
-    assert count == 1, "the deck's .lib line was not found"
-    (tmp_path / "benches" / "fctrl.sp").write_text(deck)
-
-    netlist = tmp_path / "build" / "netlist"
-    netlist.mkdir(parents=True)
-    if standin is None:
-        (netlist / "flip_ctrl.spice").write_text("* no flip_ctrl here\n")
-    else:
-        shutil.copy(CASES / standin, netlist / "flip_ctrl.spice")
-
-    run = tmp_path / "run"
-    run.mkdir()
-    (run / ".spiceinit").write_text(SPICEINIT)
-    print(f"fctrl bench: running on {standin or 'an empty netlist'}", flush=True)
-    proc = subprocess.run(["ngspice", "-b", "../benches/fctrl.sp"], cwd=run, capture_output=True,
-                          text=True, env={"PATH": "/usr/local/bin:/usr/bin:/bin", "OMP_NUM_THREADS": "1"})
-    out = proc.stdout + proc.stderr
-    (run / "run.log").write_text(out)
-
-    figures = {}
-    for name, value in LINE.findall(proc.stdout):
-        if name.startswith("m_"):
-            continue
-        figures[name] = float(value)
-    print(f"fctrl bench: exit {proc.returncode}, figures {figures}", flush=True)
-    return proc.returncode, out, figures
+    """Run the deck once on a stand-in of flip_ctrl (None: a netlist without it)."""
+    return run_bench(tmp_path, "fctrl", {"flip_ctrl": standin})
 
 
 def test_correct_standin_has_no_errors_and_its_own_on_time(tmp_path):
