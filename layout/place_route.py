@@ -2,7 +2,7 @@
 
 Run with the KLayout Python ($PYTHON_EXE), from the project root:
     $PYTHON_EXE layout/place_route.py --cell build/layout/adiode_n.json \
-        --floorplan layout/adiode_n.floorplan.toml --devices build/layout/devices \
+        --floorplan layout/adiode_n.floorplan.toml --devices build/layout/devices/adiode_n \
         --out build/gds/adiode_n.gds
 
 Inputs: the cell JSON written by timflip.layout (ports, devices with nets D G S B, and the

@@ -49,7 +49,7 @@ def test_small_netlist_builds_with_labelled_ports(tmp_path):
     out = tmp_path / "adiode_n.gds"
     summary = build("adiode_n", netlist=SMALL, floorplan=PLAN, out=out, work=tmp_path, say=lambda _: None)
     assert out.is_file() and summary["area_um2"] > 0
-    assert len(list((tmp_path / "devices").glob("*.gds"))) == 8
+    assert len(list((tmp_path / "devices" / "adiode_n").glob("*.gds"))) == 8
     import klayout.db as db
     ly = db.Layout()
     ly.read(str(out))

@@ -1,71 +1,37 @@
-* case3_halfwave.sp -- timflip review deck, case 3: adiode_n as the half-wave low diode, ON chatter
+* case3 review: adiode_n as the half-wave low diode
 *
-* README: review deck; it signs off nothing. The run folder supplies four files (case3_halfwave.sh
-*   makes them; or by hand, as below):
-*     corner.sp         .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt  and  .temp 27
-*     cell.spice        the adiode_n netlist under test (subckt adiode_n B EN FEN ON VRECT VSS), e.g. the
-*                       extracted one, build/signoff/rectifier/netlists/adiode_n.spice
-*     transducer.spice  copy of build/source/transducer.spice (make source; from spec/reference.toml)
-*     .spiceinit        copy of /opt/pdk/sky130A/libs.tech/ngspice/spinit
-*   With those and a copy of this deck in the run folder, from it:
-*     OMP_NUM_THREADS=1 /usr/bin/time -f 'cpu_user_s = %U cpu_sys_s = %S' \
-*       ngspice -b case3_halfwave.sp > run.log 2>&1
-*   or: bash benches/review/case3_halfwave.sh RUNDIR CORNER TEMP NETLIST  (copies the deck in, runs it)
-*   Exit 0 with `name = value` lines; exit 1 after a `case3: error:` line if a figure cannot be had.
-*
-* Circuit (the design review's half-wave case):
-*   VRECT held at vrect = 3.7 V by an ideal source (no store, no load).
-*   Source: the reference transducer subcircuit (Ip 70 uA sine at 200 Hz, phase 0, Cp 25 nF, Rp 1 MOhm,
-*     L 390 uH with R_L 5 Ohm to pin B, C_pin 2 pF on each pin; all inside transducer.spice, none added
-*     here), pin A and VSS of it on VSS, pin B on B. Ip > 0 drives B up.
-*   Low diode: adiode_n, B = B, VSS = VSS, EN raised 0 -> VRECT at 5 us with a 10 ns edge (its bias
-*     starts on EN's rising edge), FEN = 0. ON is its delivery gate's state, only observed. Since the
-*     delivery rule (review C1) the cell holds its gates off after a release until EN falls, so EN
-*     falls for 50 us at 7 and 12 ms (mid of the positive half cycles, the cell idle), re-arming it once
-*     a cycle as the control will; with EN held high deliveries 2 and 3 ran on the body diode (B to
-*     -428 and -528 mV; run of the repaired cell, tt).
-*   High diode (the other half cycle): the junction of D1 as in case1/case2 -- pfet_g5v0d10v5 W 1000 um
-*     L 0.5 um nf 100, d = B, g = s = b = VRECT (off); its p+ drain to n-well junction is the diode
-*     B -> VRECT (ad/as/pd/ps by the xschem sky130 symbol formulas, 0.29 um diffusion; the channel is off
-*     but not cut, so its subthreshold current is in too).
-*   Operating point with EN = 0 and Ip = 0: B = 0 (L and Rp to VSS).
-* Analysis: tran 2u 15m 0 2u -- three cycles of 200 Hz, max step 2 us; ngspice default tolerances
-*   (reltol 1e-3, abstol 1e-12, vntol 1e-6, trtol 7), no .option; one thread.
-* Delivery window (low diode conducting): Ip's negative half cycles are [(k-1/2)/f, k/f]; B, which
-*   peaked at about VRECT + one junction drop, reaches VSS late in each, and the cell conducts until
-*   the current in L turns, after Ip's zero (66 us after it at tt 27 C, run case3_tt27_diag).
-*   Window k = [(k-0.12)/f, (k+0.1)/f]: [4.4, 5.5] ms for k = 1, [9.4, 10.5] and [14.4, 15.0] ms (the
-*   run ends) for k = 2, 3.
-*   Window 1 is the review's "first delivery" with its end moved from 5.0 to 5.5 ms so that the end of
-*   the delivery, where ON re-trips, is inside; on_edges_to_5ms is the count over the review's
-*   [4.4, 5.0] ms. Checks (error if not): B's first fall through 0 V after 1/(2f) (t_b_below0_s) lies in
-*   [4.4, 5.0] ms; ON is below VRECT/2 at 5.5 ms (the delivery ended inside window 1).
-*   b_min_mv is B's minimum in window 1; t_on_fall_s the first fall of ON through VRECT/2 after 4.4 ms.
-* Counting edges: a rising edge of ON is a pair of accepted time points (t[i-1], t[i]) with
-*   v(ON)[i-1] <= VRECT/2 < v(ON)[i]; it counts in a window if t[i] lies in (t1, t2]. Counted by a vector
-*   sum over the saved waveform (every accepted point is looked at; nothing is sampled), and again by
-*   `meas when v(on)=VRECT/2 rise=k td=4.4m` for k = 1, 2, ... until it fails or passes 5.5 ms (upper
-*   bound kmax = 5000, reaching it is an error). The two counts must agree, else error. Both count the
-*   edges of the simulated waveform: a toggle faster than the steps the tolerances allow is not in it
-*   (the count depends on reltol, trtol and the max step: here the review's max step, ngspice's
-*   default tolerances).
-* Prints: vrect_v, t_b_below0_s, on_edges (window 1), on_edges_meas (same, by meas), on_edges_to_5ms,
-*   b_min_mv, t_on_fall_s, then on_edges_w2, on_edges_w3, b_min_mv_w2, b_min_mv_w3, on_edges_total
-*   (0 to 15 ms, with the pulse of ON at EN's rise), time_points (accepted), rusage (accepted points,
-*   iterations, analysis time). CPU seconds (user + sys) come from /usr/bin/time around the run.
+* Runs three cycles of the reference transducer at VRECT 3.7 V with adiode_n under flip_ctrl's half N
+* as the low diode and D1's body diode as the high one. Per delivery it prints the rising edges of the
+* delivery gate xdut.gd, the rising edges of the comparator's ON and the lowest B. A figure that
+* cannot be had ends the run with a "case3: error:" line and quit 1.
+* Run it with benches/review/case3_halfwave.sh RUNDIR CORNER TEMP NETLIST, which builds the run folder
+* (corner.sp, cell.spice, flip_ctrl.spice, transducer.spice, .spiceinit) and runs ngspice in it.
 
 .include corner.sp
 .include cell.spice
+.include flip_ctrl.spice
 .include transducer.spice
 
 .param vrect=3.7 wp=1000 nfp=100
 
+* supply and logic
 Vrect vrect 0 {vrect}
-Ven   en 0 PWL(0 0 5u 0 5.01u {vrect} 7m {vrect} 7.00001m 0 7.05m 0 7.05001m {vrect}
+Ven   en    0 PWL(0 0 5u 0 5.01u {vrect})
+Vfen  fen   0 0
+Vfon  fon   0 0
+
+* Pull ARM_N low for 50 us at 7 and 12 ms, in the positive half cycles while the cell is idle. The
+* rule holds HOFF high after a release until ARM falls, so this re-arms half N once a cycle.
+Varm  arm   0 PWL(0 0 5u 0 5.01u {vrect} 7m {vrect} 7.00001m 0 7.05m 0 7.05001m {vrect}
 + 12m {vrect} 12.00001m 0 12.05m 0 12.05001m {vrect})
-Vfen  fen 0 0
+
+* source, low diode and its rule, half P idle
 Xsrc  0 b 0 transducer
-xdut  b en fen on vrect 0 adiode_n
+xdut  b en fen fon hon hoff on vrect 0 adiode_n
+xfc   on arm hon hoff 0 0 hon_p hoff_p vrect 0 flip_ctrl
+
+* The high diode is D1's drain junction to its n-well. The channel is held off but not cut, so its
+* subthreshold current is included. Areas and perimeters follow the xschem sky130 symbol.
 XD1   b vrect vrect vrect sky130_fd_pr__pfet_g5v0d10v5 W={wp} L=0.5 nf={nfp}
 + ad={int((nfp+1)/2)*wp/nfp*0.29} as={int((nfp+2)/2)*wp/nfp*0.29}
 + pd={2*int((nfp+1)/2)*(wp/nfp+0.29)} ps={2*int((nfp+2)/2)*(wp/nfp+0.29)}
@@ -75,27 +41,38 @@ set num_threads=1
 set nerr = 0
 set f = 200
 set kmax = 5000
-save v(b) v(on) v(vrect)
+save v(b) v(on) v(vrect) v(xdut.gd) v(hon) v(hoff)
+echo "case3: transient 0 to 15 ms, max step 2 us"
 tran 2u 15m 0 2u
 
-* the run must reach 15 ms
+* check the run reached 15 ms
 let n = length(time)
 let tlast = time[n-1]
 if tlast < 15m*(1-1e-9)
   echo "case3: error: transient stopped at $&tlast s of 15 ms"
   quit 1
 end
+echo "case3: transient done, $&n time points"
 let vr = v(vrect)[0]
 let vh = vr/2
 set vhs = "$&vh"
 echo "vrect_v = $&vr"
-let hi = v(on) gt vh
-let ti = time[1,n-1]
-let redge = (hi[1,n-1] - hi[0,n-2]) gt 0.5
-let tot = mean(redge)*(n-1)
-echo "on_edges_total = $&tot"
 
-* delivery 1: B's first fall through VSS after Ip turns negative must lie in [4.4, 5.0] ms
+* mark rising edges through VRECT/2
+* An edge is a pair of accepted points with the earlier at or below VRECT/2 and the later above. A
+* toggle faster than the step the tolerances allow is not in the waveform, so the counts depend on
+* the integration options and the 2 us step limit.
+let ti = time[1,n-1]
+let gdhi = v(xdut.gd) gt vh
+let gdrise = (gdhi[1,n-1] - gdhi[0,n-2]) gt 0.5
+let onhi = v(on) gt vh
+let onrise = (onhi[1,n-1] - onhi[0,n-2]) gt 0.5
+let gdtot = floor(mean(gdrise)*(n-1) + 0.5)
+let ontot = floor(mean(onrise)*(n-1) + 0.5)
+echo "gd_edges_total = $&gdtot"
+echo "on_edges_total = $&ontot"
+
+* check B first falls through VSS inside [4.4, 5.0] ms
 let tb0 = -1
 meas tran tb0 when v(b)=0 fall=1 td=2.5m
 if tb0 < 4.4m
@@ -109,8 +86,10 @@ else
 end
 echo "t_b_below0_s = $&tb0"
 
-* windows k = 1..3: vector count and min of B
+* Window k runs from (k-0.12)/f to (k+0.1)/f, or to the run's end. Its end lies past Ip's zero
+* because the cell conducts until the current in L turns (66 us after the zero at tt 27 C).
 let k = 1
+let counts = vector(2)
 while k <= 3
   let t1 = (k-0.12)/$f
   let t2 = (k+0.1)/$f
@@ -119,8 +98,45 @@ while k <= 3
   end
   set t1s = "$&t1"
   set t2s = "$&t2"
+
+  * count edges in (t1, t2] from the vectors
   let inw = (ti gt t1) & (ti le t2)
-  let ek = mean(redge & inw)*(n-1)
+  let counts[0] = floor(mean(gdrise & inw)*(n-1) + 0.5)
+  let counts[1] = floor(mean(onrise & inw)*(n-1) + 0.5)
+
+  * count them again by meas, rise=1, 2, ... until it fails or passes t2
+  let idx = 0
+  foreach node xdut.gd on
+    let j = 0
+    let going = 1
+    while going
+      let jn = j + 1
+      if jn > $kmax
+        echo "case3: error: over $kmax edges of $node in window $&k by meas: raise kmax"
+        quit 1
+      end
+      set js = "$&jn"
+      let tj = -1
+      meas tran tj when v($node)=$vhs rise=$js td=$t1s
+      if tj < 0
+        let going = 0
+      else
+        if tj > t2
+          let going = 0
+        else
+          let j = jn
+        end
+      end
+    end
+    let cv = counts[idx]
+    if abs(j - cv) > 0.5
+      echo "case3: error: window $&k: rising edges of $node disagree, $&cv from the vectors, $&j by meas"
+      set nerr = 1
+    end
+    let idx = idx + 1
+  end
+
+  * find the lowest B
   let bmin = 1e99
   meas tran bmin min v(b) from=$t1s to=$t2s
   if bmin > 1e98
@@ -128,69 +144,42 @@ while k <= 3
     set nerr = 1
   end
   let bmv = bmin*1000
+  let gdk = counts[0]
+  let onk = counts[1]
+  echo "gd_edges_w$&k = $&gdk"
+  echo "on_edges_w$&k = $&onk"
+  echo "b_min_mv_w$&k = $&bmv"
+
+  * count delivery 1 over the review's own window too
   if k = 1
-    set e1 = "$&ek"
-    echo "on_edges = $&ek"
     let inr = (ti gt t1) & (ti le 5.0m)
-    let er = mean(redge & inr)*(n-1)
-    echo "on_edges_to_5ms = $&er"
-    echo "b_min_mv = $&bmv"
-  else
-    echo "on_edges_w$&k = $&ek"
-    echo "b_min_mv_w$&k = $&bmv"
+    let er = floor(mean(gdrise & inr)*(n-1) + 0.5)
+    echo "gd_edges_to_5ms = $&er"
   end
   let k = k + 1
 end
 
-* delivery 1 ended inside window 1: ON low at 5.5 ms
-let on55 = 1e99
-meas tran on55 find v(on) at=5.5m
-if on55 > 1e98
-  echo "case3: error: v(on) at 5.5 ms could not be read"
+* check delivery 1 ended inside window 1
+let gd55 = 1e99
+meas tran gd55 find v(xdut.gd) at=5.5m
+if gd55 > 1e98
+  echo "case3: error: v(xdut.gd) at 5.5 ms could not be read"
   set nerr = 1
 else
-  if on55 > vh
-    echo "case3: error: ON still high at 5.5 ms ($&on55 V): the delivery did not end inside window 1"
+  if gd55 > vh
+    echo "case3: error: gd still high at 5.5 ms ($&gd55 V): the delivery did not end inside window 1"
     set nerr = 1
   end
 end
-let tonf = -1
-meas tran tonf when v(on)=$vhs fall=1 td=4.4m
-if tonf < 0
-  echo "case3: error: ON never falls after 4.4 ms"
+let tgdf = -1
+meas tran tgdf when v(xdut.gd)=$vhs fall=1 td=4.4m
+if tgdf < 0
+  echo "case3: error: gd never falls after 4.4 ms"
   set nerr = 1
 end
-echo "t_on_fall_s = $&tonf"
+echo "t_gd_fall_s = $&tgdf"
 
-* window 1 again by meas ... rise=k, until it fails or passes 5.5 ms
-let j = 0
-let going = 1
-while going
-  let jn = j + 1
-  if jn > $kmax
-    echo "case3: error: $kmax edges in window 1 by meas and not done: raise kmax"
-    set nerr = 1
-    quit 1
-  end
-  set js = "$&jn"
-  let tj = -1
-  meas tran tj when v(on)=$vhs rise=$js td=4.4m
-  if tj < 0
-    let going = 0
-  else
-    if tj > 5.5m
-      let going = 0
-    else
-      let j = jn
-    end
-  end
-end
-echo "on_edges_meas = $&j"
-if abs(j - $e1) > 0.5
-  echo "case3: error: window 1 edge counts disagree: vector $e1, meas $&j"
-  set nerr = 1
-end
-
+* report the run's cost
 echo "time_points = $&n"
 rusage accept
 rusage totiter

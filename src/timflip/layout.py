@@ -5,7 +5,7 @@
 Steps (one progress line each):
   1. parse build/netlist/CELL.spice (timflip.netlist) on the kit;
   2. write build/layout/CELL.json (ports, devices, drawn cells) and build/layout/CELL.devices.txt;
-  3. Magic runs layout/devices.tcl: one GDS per unique device under build/layout/devices/;
+  3. Magic runs layout/devices.tcl: one GDS per unique device under build/layout/devices/CELL/;
   4. a Python with klayout.db (this one, else $PYTHON_EXE) runs layout/place_route.py with layout/CELL.floorplan.toml: build/gds/CELL.gds.
 Every fault raises LayoutError with one clear line (a tool's failure adds its log's tail).
 """
@@ -84,7 +84,8 @@ def build(cell: str, netlist: str | Path | None = None, floorplan: str | Path | 
     floorplan = Path(floorplan).resolve() if floorplan else ROOT / "layout" / f"{cell}.floorplan.toml"
     out = Path(out).resolve() if out else ROOT / "build" / "gds" / f"{cell}.gds"
     work = Path(work).resolve() if work else ROOT / "build" / "layout"
-    devdir = work / "devices"
+    # one device folder a cell, so that `make -j` can build two cells at once
+    devdir = work / "devices" / cell
 
     # 1. netlist
     if not netlist.is_file():
