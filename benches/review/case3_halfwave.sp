@@ -72,20 +72,6 @@ let ontot = floor(mean(onrise)*(n-1) + 0.5)
 echo "gd_edges_total = $&gdtot"
 echo "on_edges_total = $&ontot"
 
-* check B first falls through VSS inside [4.4, 5.0] ms
-let tb0 = -1
-meas tran tb0 when v(b)=0 fall=1 td=2.5m
-if tb0 < 4.4m
-  echo "case3: error: B first below 0 V at $&tb0 s (-1: never), not inside window 1 [4.4, 5.0] ms"
-  set nerr = 1
-else
-  if tb0 > 5.0m
-    echo "case3: error: B first below 0 V at $&tb0 s, not inside window 1 [4.4, 5.0] ms"
-    set nerr = 1
-  end
-end
-echo "t_b_below0_s = $&tb0"
-
 * Window k runs from (k-0.12)/f to (k+0.1)/f, or to the run's end. Its end lies past Ip's zero
 * because the cell conducts until the current in L turns (66 us after the zero at tt 27 C).
 let k = 1
@@ -98,6 +84,39 @@ while k <= 3
   end
   set t1s = "$&t1"
   set t2s = "$&t2"
+
+  * check B first falls through VSS between t1 and Ip's zero
+  let tb0 = -1
+  let tbs = (k-0.5)/$f
+  let tz = k/$f
+  meas tran tb0 when v(b)=0 fall=1 td=$&tbs
+  if tb0 < 0
+    echo "case3: error: window $&k: B never falls below 0 V after $&tbs s"
+    set nerr = 1
+  else
+    if tb0 < t1 | tb0 > tz
+      echo "case3: error: window $&k: B first below 0 V at $&tb0 s, not inside [$&t1, $&tz] s"
+      set nerr = 1
+    end
+  end
+  echo "t_b_below0_s_w$&k = $&tb0"
+
+  * check half N is armed and idle at t1
+  * A delivery that starts before t1 would count no edge, and one with HOFF high runs on the body
+  * diode, so either makes the window's counts meaningless.
+  foreach node hoff xdut.gd on
+    let lv = 1e99
+    meas tran lv find v($node) at=$t1s
+    if lv > 1e98
+      echo "case3: error: window $&k: v($node) at $&t1 s could not be read"
+      set nerr = 1
+    else
+      if lv > vh
+        echo "case3: error: window $&k: $node high at $&t1 s ($&lv V)"
+        set nerr = 1
+      end
+    end
+  end
 
   * count edges in (t1, t2] from the vectors
   let inw = (ti gt t1) & (ti le t2)

@@ -109,6 +109,8 @@ tolerances, against 25 CPU-s for a three-cycle flip_rect run.
 | of which `signoff run`'s spec check | 476 s | | same run |
 | `bash .ci/run` whole, with the delivery rule inside adiode_n and its cmp bench (219 tests, 130 s) | 1,822 s (30.4 min) | 3,440 | clean clone of commit deee5f2 in /tmp/ci10, empty HOME, 2 cores (`taskset -c 0,1`); exit 0, SIGNOFF OPEN |
 | of which `signoff run`'s spec check | 1,649 s | | same run |
+| `bash .ci/run` whole, with the lean adiode_n, flip_ctrl and their benches (254 tests, 142 s) | 881 s (14.7 min) | 1,590 | clean clone of commit e337d04 in /tmp/ci17, empty HOME, 2 cores (`taskset -c 0,1`); exit 0, SIGNOFF OPEN |
+| of which `signoff run`'s spec check | 680 s | | same run |
 
 The model study is not part of CI.
 
