@@ -213,6 +213,9 @@ or a check can be wrong or a budget is missed, and low when only cost or tidines
        every corner at 3.7 and 5.0 V and in all 30 samples, and flip_ctrl's own table has 0
        errors in both halves at every corner at 1.7, 3.7 and 5.0 V (sign-off run C of the working tree on 2026-12-21). adiode_n has 62
        devices in 15,583 um2 and flip_ctrl 82 in 7,718 um2, both over their area targets.
+       Through the reference transducer with its inductor (review deck case 3, cmp bench's
+       tolerances), every delivery of three cycles has one gate edge at tt, ss 125 C and
+       ff -40 C.
    * - D4
      - Device boxes fill 8.9 % of adiode_n's area and the routing channel 39 %, and 24 nets run
        over 200 um (nd 611 um, 112 fF).

@@ -20,9 +20,10 @@ Ven   en    0 PWL(0 0 5u 0 5.01u {vrect})
 Vfen  fen   0 0
 Vfon  fon   0 0
 
-* Pull ARM_N low for 50 us at 7 and 12 ms, in the positive half cycles while the cell is idle. The
-* rule holds HOFF high after a release until ARM falls, so this re-arms half N once a cycle.
-Varm  arm   0 PWL(0 0 5u 0 5.01u {vrect} 7m {vrect} 7.00001m 0 7.05m 0 7.05001m {vrect}
+* Raise ARM_N at 1 ms, after the bias has started: ON pulses high for about 1 us as the bias starts
+* with EN, which an armed flip_ctrl would take as a turn-on. Pull ARM_N low for 50 us at 7 and 12 ms,
+* in the positive half cycles while the cell is idle, to re-arm half N once a cycle.
+Varm  arm   0 PWL(0 0 1m 0 1.00001m {vrect} 7m {vrect} 7.00001m 0 7.05m 0 7.05001m {vrect}
 + 12m {vrect} 12.00001m 0 12.05m 0 12.05001m {vrect})
 
 * source, low diode and its rule, half P idle

@@ -66,26 +66,85 @@ case stays open as `miss:review_s2_passive_start`.
 
 ## Case 3: adiode_n as the half-wave low diode
 
-benches/review/case3_halfwave.sp holds VRECT at 3.7 V with an ideal source and puts adiode_n between
-VSS and B of the reference transducer, with D1's body diode as the high diode. It runs three cycles
-and counts the rising edges of the delivery gate ON in each delivery, both from the saved waveform
-and by `meas`, and stops with `case3: error:` if the two counts differ. EN falls for 50 us at 7 and
-12 ms to re-arm the cell once a cycle.
+benches/review/case3_halfwave.sp holds VRECT at 3.7 V with an ideal source and places adiode_n
+between VSS and pin B of the reference transducer, with D1's body diode as the high diode. Half N of
+flip_ctrl takes adiode_n's ON and drives its HON and HOFF, and half P is idle (ON_P and ARM_P low).
+EN rises at 5 us and stays high, and FEN and FON are low. ARM_N rises at 1 ms, after the bias has
+started, and is pulled low for 50 us at 7 and 12 ms, in the positive half cycles while the cell is
+idle, to re-arm the rule once a cycle. The deck runs three cycles (15 ms) with a 2 us step limit on one thread.
 
-The deck expects the ports of the drawing with the delivery rule inside adiode_n
-(`adiode_n B EN FEN ON VRECT VSS`). The lean adiode_n has the extra inputs HON, HOFF and FON, which
-this deck does not drive.
+In each delivery window the deck counts the rising edges of the delivery gate xdut.gd through
+VRECT/2. It also counts the rising edges of ON, because the rule hides the comparator's own toggles
+from the gate. Each count is taken from the saved waveform and again by `meas`. A toggle faster than
+the time step the tolerances allow is not in the waveform, so the counts depend on the integration
+settings. Window k runs from (k - 0.12)/f to (k + 0.1)/f with f = 200 Hz, which gives [4.4, 5.5],
+[9.4, 10.5] and [14.4, 15.0] ms. The deck ends with exit 1 after a `case3: error:` line in any of
+these cases:
 
-    bash benches/review/case3_halfwave.sh RUNDIR CORNER TEMP NETLIST
-    CASE3_OPTIONS="method=gear reltol=1e-4 trtol=1" bash benches/review/case3_halfwave.sh ...
+- the transient stops before 15 ms
+- B's first fall through 0 V after Ip turns negative lies outside [(k - 0.12)/f, k/f]
+- HOFF, xdut.gd or ON is above VRECT/2 at the start of a window
+- a `meas` fails, the two counts of a window differ, or a count passes 5,000
+- xdut.gd is still high at 5.5 ms
 
-The script copies the deck, the netlist, the source subcircuit and the kit's spinit into RUNDIR,
-runs ngspice under `/usr/bin/time` and prints the figures with the CPU-seconds. Without
-CASE3_OPTIONS it runs at ngspice's defaults.
+A figure from a run that ended with exit 1 must not be used as a result.
 
-The first two rows are runs of 2026-12-21 on the extracted cell with the rule inside adiode_n, and
-the third is the design review's run on the first drawing. All are at tt 27 C and VRECT 3.7 V, with a
-max step of 2 us and one thread.
+| figure | meaning |
+|---|---|
+| `gd_edges_wK` | rising edges of xdut.gd in window K |
+| `on_edges_wK` | rising edges of ON in window K |
+| `b_min_mv_wK` | lowest B in window K, in mV |
+| `t_b_below0_s_wK` | B's first fall through 0 V in delivery K |
+| `gd_edges_to_5ms` | rising edges of xdut.gd in [4.4, 5.0] ms, the review's first-delivery window |
+| `gd_edges_total`, `on_edges_total` | rising edges over the whole run, including any at EN's rise |
+| `t_gd_fall_s` | first fall of xdut.gd after 4.4 ms |
+| `time_points` | accepted time points |
+
+### Running case 3
+
+The deck needs the source subcircuit and netlists of both cells. You make them and run the deck at
+tt 27 C with the cmp bench's integration settings as follows:
+
+    make source PYTHON=.venv/bin/python
+    signoff extract signoff/rectifier.toml adiode_n flip_ctrl
+    CASE3_OPTIONS="method=gear reltol=1e-4 trtol=1 chgtol=1e-15" \
+      bash benches/review/case3_halfwave.sh build/review/case3_tt27_gear tt 27 build/extracted/adiode_n.spice
+
+The script copies the deck, the netlist as cell.spice, flip_ctrl.spice from the netlist's folder, the
+source subcircuit and the kit's spinit into the run folder. It then runs ngspice under
+`/usr/bin/time` and prints the figures, the errors and the CPU-seconds. CASE3_OPTIONS holds the body
+of one `.option` line, and without it the run uses ngspice's defaults. The script stops with an error
+if flip_ctrl.spice is not beside the netlist.
+
+### Results
+
+The runs of 2026-12-21 on the extracted cells of sign-off run C are listed below (run folders under
+build/review ending in `_arm1ms`, made with the deck as committed). "Gear" stands for
+`method=gear reltol=1e-4 trtol=1 chgtol=1e-15`. Figures are for deliveries 1 / 2 / 3.
+
+| run folder | corner | integration | gd edges | ON edges | lowest B (mV) | time points | CPU-s | exit |
+|---|---|---|---|---|---|---|---|---|
+| case3_tt27_gear_arm1ms | tt 27 C | Gear | 1 / 1 / 1 | 2 / 2 / 1 | -97.0 / -97.7 / -97.7 | 70,077 | 188.6 | 0 |
+| case3_ss125_gear_arm1ms | ss 125 C | Gear | 1 / 1 / 1 | 2 / 2 / 1 | -144.8 / -145.1 / -145.1 | 37,230 | 102.2 | 0 |
+| case3_ff-40_gear_arm1ms | ff -40 C | Gear | 1 / 1 / 1 | 3 / 2 / 2 | -74.9 / -75.7 / -75.7 | 102,662 | 238.2 | 0 |
+| case3_tt27_default_arm1ms | tt 27 C | ngspice defaults | 3 / 0 / 4 | 1 / 0 / 1 | -418.9 / -132.7 / -97.7 | 64,179 | 143.9 | 1 |
+
+At the cmp bench's settings every delivery has exactly one rising edge of the delivery gate through
+the reference transducer with its inductor, and B stays above -145.1 mV. ON rises two or three times
+in a delivery; in the waveform of the tt run (case3_tt27_gear_arm1ms_wave) the extra rise is a
+re-trip of the comparator 0.1 us after the release, which HOFF keeps off the gate. At ngspice's
+defaults the run fails: xdut.gd rose 3 times in delivery 1 while ON rose once, and B went down to
+-418.9 mV, so flip_ctrl's latches must not be judged at ngspice's default tolerances (the pending
+row `miss:flip_ctrl_latch_numerics`).
+
+The same runs with ARM_N raised together with EN at 5 us all ended with exit 1 (run folders without
+the suffix). ON pulses high at 5.2 us while the comparator's bias starts and falls about 1 us later.
+flip_ctrl, already armed, took the pulse as a turn-on, held HON for the minimum on-time and then set
+HOFF, which stayed high until the re-arm at 7.05 ms, so delivery 1 ran on the body diode (B down to
+-381 to -419 mV). The control must therefore arm a diode only after its bias has started, as the
+architecture's rule on bias start-up before the end of blanking asks.
+
+### Earlier result
 
 | integration | rising edges of ON, deliveries 1 / 2 / 3 | lowest B | time points | CPU-s |
 |---|---|---|---|---|
@@ -93,8 +152,9 @@ max step of 2 us and one thread.
 | Gear, reltol 1e-4, trtol 1 (the cmp bench's) | 1 / 1 / 1 | -97.8 mV | 77,378 | 220.3 |
 | ngspice defaults, first drawing (commit d778e04) | 615 in delivery 1 | -411 mV | 66,088 | 228 |
 
-With EN held high, deliveries 2 and 3 ran on the body diode (B to -428 and -528 mV), because that
-cell held its gate off after a release until EN fell.
+The first two rows are runs of 2026-12-21 on the extracted cell with the delivery rule inside
+adiode_n, where ON was the delivery gate and EN was pulsed to re-arm the cell, and the third is the
+design review's run on the first drawing, all at tt 27 C.
 
 ## Case 4: adiode_n in flip mode on a slow ramp
 
