@@ -8,7 +8,7 @@ T {flip_ctrl: delivery rule of both active diodes} -300 -560 0 0 0.5 0.5 {}
 T {One turn-on and one release of the delivery gate per delivery, for D2 (half N, adiode_n) and D1 (half P, adiode_p). The two halves are identical and independent; device names end in N or P by half.
 ARM low: both latches reset, HON = 0, HOFF = 1. ARM high: the first ON high sets seen and starts the timer, and HON = seen.!tm holds the gate on for the minimum on-time.
 After tm the first ON low sets done, and HOFF = done holds the gate off until ARM falls. Static CMOS from VRECT (1.7 to 5.0 V), nfet_g5v0d10v5 and pfet_g5v0d10v5 only.} -300 -480 0 0 0.35 0.35 {}
-T {Minimum on-time 5.2 us at tt 27 C and 3.7 V, 2.4 to 8.1 us over the corners at 3.7 and 5.0 V, 13 to 30 us at 1.7 V (extracted, fctrl bench). After a turn-on B jumps to about 0 V while the inductor's current is still near zero,
+T {Minimum on-time 5.2 us at tt 27 C and 3.7 V, 2.4 to 8.2 us over the corners at 3.7 and 5.0 V, 13 to 30 us at 1.7 V (extracted, fctrl bench). After a turn-on B jumps to about 0 V while the inductor's current is still near zero,
 so the comparator would release at once. The current passes the release current (about 4 uA) within about L/Ron = 0.1 us, and the transducer's node must then move a few mV past the release point
 (about 2.5 mV/us at 66 uA into 25 nF), so 2 us leave at least 5 mV. Longer than about 10 us would hold a false turn-on against reverse current. The nominal sits above 4 us because the spread is about 3.5 to 1.
 MRA carries about 2 uA and the 1:9.3 mirror discharges tc (MTC, W 14.5 L 10) at about 0.2 uA, about 0.5 V/us; 2 uA into tc would need about 5 pF a half. The Schmitt trigger gives tm a full-rail edge, so no latch sees the slow node.
