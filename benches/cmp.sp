@@ -29,9 +29,9 @@
 * | tdlv_n_us       | us   | from the turn-on (gd rising through VRECT/2) to the release (last fall)|
 * | vstep_on_n      |      | rising edges of ON while VRECT steps by 100 mV with B held 5 mV off    |
 *
-* Cost at tt 3.7 V with one thread and the tolerances below, on the schematic netlists of the lean
-* cells (adiode_n about 60 devices, flip_ctrl 78): 21 CPU-s of analysis for a corner run and 14 for a
-* mismatch run, of which the delivery takes 6. Loading the kit's models adds about 7 CPU-s standalone.
+* Cost with one thread and the tolerances below, on the extracted cells with signoff's header: 40 to
+* 44 CPU-s a corner run and 27 a mismatch run (sign-off run C, doc/budget.md). Standalone, the kit's
+* .lib line adds about 7 CPU-s.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlist/adiode_n.spice

@@ -22,12 +22,12 @@
 * are notes. A half whose output never crosses VRECT/2 both ways, or whose measure fails, prints
 * "fc: error: ..." and no figure, and the deck ends with quit 1.
 *
-* Cost: 10 to 18 CPU-s a run on the extracted cell (one thread), of which about 10 are the model load;
-* the transient takes about 3,500 time points.
+* Cost: 7.7 CPU-s a run on the extracted cell with signoff's header (tt, 3.7 V, sign-off run C); the
+* kit's .lib line adds about 10 CPU-s standalone.
 * Integration is Gear at reltol 1e-3 with a 0.1 us step limit. Against Gear at reltol 1e-4 and trtol 1
-* on the extracted cell (tt 27 C and ff 125 C, VRECT 3.7 and 5.0 V) the minimum on-times agreed within
-* 1.5 % and every error count was 0 in both. With a 0.2 us limit, half N came out 2.4 % short at tt 3.7 V
-* (on the drawing with a 1:28 timer mirror).
+* (extracted, tt 27 C and ff 125 C, VRECT 3.7 and 5.0 V, on the drawing before the done latch got its
+* static set gate) the minimum on-times agreed within 1.5 % and every error count was 0 in both. With
+* a 0.2 us limit, half N came out 2.4 % short at tt 3.7 V (drawing with a 1:28 timer mirror).
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlist/flip_ctrl.spice
