@@ -1,8 +1,9 @@
-* cmp bench: adiode_n with flip_ctrl
+* cmp bench: adiode_n with flip_ctrl and the pin-B damper
 *
 * The bench measures the ground-referred active diode adiode_n (comparator COM_N, gates, pass device)
-* together with flip_ctrl, which holds its delivery gate through one delivery. It prints trip points,
-* delays, quiescent current, one delivery and the response to a step on VRECT as "name = number".
+* together with flip_ctrl, which holds its delivery gate through one delivery, with the damper on B.
+* It prints trip points, delays, quiescent current, the response to a step on VRECT, one delivery
+* driven through the transducer and the start and end of an N to P flip as "name = number".
 * Lines that begin with "cmp:" are notes, and "cmp: error:" marks a part that could not be measured.
 * Such a part prints no figure, nor does any part that depends on it, and ngspice exits with code 1.
 *
@@ -17,8 +18,8 @@
 * | trip_on_n_mv    | mV   | B falling, where ON rises (fine ramp, gates held off)                  |
 * | trip_off_n_mv   | mV   | B rising, where ON falls                                               |
 * | offset_n_mv     | mV   | release point against 0 V, equal to trip_off_n_mv                      |
-* | delay_n_on_ns   | ns   | 50 mV step past trip_on to gd or gf at VRECT/2, the slower gate        |
-* | delay_n_off_ns  | ns   | 50 mV step past trip_off to gd or gf at VRECT/2, the slower gate       |
+* | delay_n_on_ns   | ns   | 50 mV step past trip_on to gd at VRECT/2 (FEN low)                     |
+* | delay_n_off_ns  | ns   | 50 mV step past trip_off to gd at VRECT/2                              |
 * | delay_n_ns      | ns   | the worse of the two edges                                             |
 * | delay_n_low_ns  | ns   | delay_n_ns at VRECT 1.7 V (corner runs)                                |
 * | iq_n_idle_ua    | uA   | adiode_n's current from VRECT with EN low (corner runs)                |
@@ -28,6 +29,14 @@
 * | v_b_min_n_mv    | mV   | lowest B in a delivery before the turn-on                              |
 * | tdlv_n_us       | us   | from the turn-on (gd rising through VRECT/2) to the release (last fall)|
 * | vstep_on_n      |      | rising edges of ON while VRECT steps by 100 mV with B held 5 mV off    |
+* | ring_n_mv       | mV   | B's swing back below the release point within 20 us of the release     |
+* | settle_n_us     | us   | from the release until B stays within 1 mV of the transducer's node    |
+* | b_flip_n_mv     | mV   | lowest B in the first 500 ns of an N to P flip                         |
+* | gf_flip_n_ns    | ns   | from the switch closing to gf rising through VRECT/2                   |
+* | flip_end_n_ns   | ns   | gf's fall against the zero of L's current (positive: late)             |
+* | b_swing_n_mv    | mV   | B's first peak after the flip's release, against VRECT                 |
+*
+* ring_n_mv and settle_n_us come from src/timflip/ring.py, which reads ring_n.dat and run.log.
 *
 * Cost with one thread and the tolerances below, on the extracted cells with signoff's header: 40 to
 * 44 CPU-s a corner run and 27 a mismatch run (sign-off run C, doc/budget.md). Standalone, the kit's
@@ -36,6 +45,8 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlist/adiode_n.spice
 .include ../build/netlist/flip_ctrl.spice
+.include ../build/netlist/damper.spice
+.include ../build/source/transducer_n.spice
 
 .param vdd=3.7
 
@@ -49,19 +60,47 @@ Vfenu fenu  0 PWL(0 0 1 0)
 Vfonu fonu  0 PWL(0 0 1 0)
 Varmu armu  0 PWL(0 0 1 0)
 Ben   EN    0 V = v(VRECT)*v(enu)
-Bfen  FEN   0 V = v(VRECT)*v(fenu)
+Bfen  FEN   0 V = v(VRECT)*v(fenu)*(1 - min(max(v(fl), 0), 1))
 Bfon  FON   0 V = v(VRECT)*v(fonu)
 Barm  ARM   0 V = v(VRECT)*v(armu)
 
-* B from Vb through 1 mOhm while v(bsc) = 1, released while v(bsc) = 0
+* flip-end latch of the flip part, standing in for flip_ctrl's, which is not drawn yet
+* Once v(flarm) is high, fl settles at 1 V with a 1 ns time constant after gf falls through VRECT/2 and
+* takes FEN low, so that the released diode cannot fire again on B's swing. The latch's input is a
+* tanh 0.1 V wide, because a hard step there stalled the time step at gf's fall.
+Vflarm flarm 0 PWL(0 0 1 0)
+Bfl   0     fl I = 0.5m*u(v(flarm) - 0.5)*(1 + tanh((v(VRECT)/2 - v(xdut.gf))/0.1))*(1 - v(fl))
+Cfl   fl    0 1p
+Rfl   fl    0 1g
+
+* B from Vb through 1 Ohm while v(bsc) = 1, released while v(bsc) = 0
+* The switched sources here are 1 S, not more: at 1 kS their current's rounding passed abstol and
+* the operating points of the delivery part failed.
 Vb    bs    0 PWL(0 0 1 0)
 Vbsc  bsc   0 PWL(0 1 1 1)
-Bbs   bs    B I = 1k*v(bs,B)*v(bsc)
+Bbs   bs    B I = v(bs,B)*v(bsc)
 
-* delivery load: Cdl is 2 pF, raised to 25 nF + 2 pF in the delivery part
+* pin capacitance while the transducer is off B; the transducer brings its own
 Cdl   B     0 2p
-Vdlph dlph  0 PWL(0 0 1 0)
-Bdl   B     0 I = 70u*sin(pi*v(dlph))
+
+* transducer for the delivery and flip parts, joined to B by altering Rtr to 1 mOhm
+* Pin A is held at VRECT through 1 Ohm (SW1, state N) while v(s1c) = 1 and joined to VSS while
+* v(s2c) = 1. Both are open outside the delivery and flip parts, because a step on VRECT would
+* otherwise ring L with the floating pin's 2 pF for the whole VRECT-step part. The bench's SW2 has the sizer's 150 um switch resistance at tt, 13 Ohm. Rtr is a plain
+* resistor, because a switched source in its place stalled the time step at flip_ctrl's ARM edge.
+Xsrc  af    bt 0 transducer_n
+Vs1c  s1c   0 PWL(0 0 1 0)
+Vs2c  s2c   0 PWL(0 0 1 0)
+Rtr   bt    B 1e12
+Bsw1  VRECT af I = v(VRECT,af)*v(s1c)
+Bsw2  af    0 I = v(af)/13*v(s2c)
+
+* leaks that keep the transducer's nodes defined at the operating point while its switches are open
+Rlkt  bt    0 1g
+Rlka  af    0 1g
+
+* pin-B damper
+xdmp  B 0 damper
 
 * ammeters: pass current out of pin B, and adiode_n's own supply current
 Vam   bp    B 0
@@ -78,10 +117,12 @@ set num_threads=1
 set nerr = 0
 
 * Set the tolerances of every analysis here. A convergence run changes this line and nothing else.
-* chgtol is 1e-15 C, not ngspice's 1e-14, because at the delivery's 1 us maximum step the error
-* estimate otherwise passes a step in which flip_ctrl's latch done flips together with seen at the
-* turn-on (7 of 30 mismatch samples at tt 3.7 V); the latch nodes hold only tens of fC.
-option method=gear reltol=1e-4 trtol=1 chgtol=1e-15
+* chgtol is 1e-15 C and vntol 0.1 uV, not ngspice's 1e-14 C and 1 uV, because the solver otherwise
+* accepts a step at the comparator's turn-on in which both of flip_ctrl's latches, seen and done, have
+* flipped with no input: 7 of 30 mismatch samples at tt 3.7 V with chgtol 1e-14, and sample 15 or 16
+* of 30 with chgtol 1e-15 or 1e-16 once the delivery ran through the transducer. The latch nodes hold
+* only tens of fC.
+option method=gear reltol=1e-4 trtol=1 chgtol=1e-15 vntol=1e-7
 
 * ramp rates in V/s, coarse at the corner's vdd and at 1.7 V, and fine
 let c_rate0 = 0.4e3
@@ -121,7 +162,7 @@ else
 end
 destroy all
 
-save v(b) v(on) v(vrect) v(hon) v(hoff) v(xdut.gd) v(xdut.gf) v(xdut.cg) vam#branch vaq#branch vdd#branch
+save v(b) v(on) v(vrect) v(hon) v(hoff) v(xdut.gd) v(xdut.gf) v(xdut.cg) v(fen) v(af) v(xsrc.t) l.xsrc.l1#branch vam#branch vaq#branch vdd#branch
 set ton_n = "none"
 set toff_n = "none"
 set i_op = "none"
@@ -307,8 +348,9 @@ foreach vv $passes
     set toff_n = "$toff_mv"
   end
 
-  * ---- 2. delay: 50 mV steps past the trip points, FEN high, ARM raised at 0.2 us
-  alter @vfenu[pwl] = [ 0 1 1 1 ]
+  * ---- 2. delay: 50 mV steps past the trip points to gd, FEN low, ARM raised at 0.2 us
+  * FEN raises the bias about 9 times in a flip, so the delay is taken with it low, as in a delivery.
+  alter @vfenu[pwl] = [ 0 0 1 0 ]
   alter @varmu[pwl] = [ 0 0 0.2u 0 0.21u 1 ]
   let ton = $ton_mv*1e-3
   let toff = $toff_mv*1e-3
@@ -336,14 +378,9 @@ foreach vv $passes
   let m_tb2 = 1e99
   let m_tgd1 = 1e99
   let m_tgd2 = 1e99
-  let m_tgf1 = 1e99
-  let m_tgf2 = 1e99
   let m_sd0 = 1e99
   let m_sd1 = 1e99
   let m_sd2 = 1e99
-  let m_sf0 = 1e99
-  let m_sf1 = 1e99
-  let m_sf2 = 1e99
   let m_hon = 1e99
   let tw1 = ts1 - 0.5u
   let tw2 = ts2 - 0.5u
@@ -353,20 +390,15 @@ foreach vv $passes
   meas tran m_sd0 find v(xdut.gd) at=$&ts1
   meas tran m_sd1 find v(xdut.gd) at=$&ts2
   meas tran m_sd2 find v(xdut.gd) at=$&ts3m
-  meas tran m_sf0 find v(xdut.gf) at=$&ts1
-  meas tran m_sf1 find v(xdut.gf) at=$&ts2
-  meas tran m_sf2 find v(xdut.gf) at=$&ts3m
   meas tran m_hon find v(hon) at=$&ts2
   meas tran m_tb1 when v(b)=$&ton fall=1 td=$&tw1
   meas tran m_tgd1 when v(xdut.gd)=$&h rise=1 td=$&tw1
-  meas tran m_tgf1 when v(xdut.gf)=$&h rise=1 td=$&tw1
   meas tran m_tb2 when v(b)=$&toff rise=1 td=$&tw2
   meas tran m_tgd2 when v(xdut.gd)=$&h fall=1 td=$&tw2
-  meas tran m_tgf2 when v(xdut.gf)=$&h fall=1 td=$&tw2
   set ok = 1
-  if abs(m_iw) > 1e98 | abs(m_sd0) > 1e98 | abs(m_sd1) > 1e98 | abs(m_sd2) > 1e98 | abs(m_sf0) > 1e98 | abs(m_sf1) > 1e98 | abs(m_sf2) > 1e98 | abs(m_hon) > 1e98
+  if abs(m_iw) > 1e98 | abs(m_sd0) > 1e98 | abs(m_sd1) > 1e98 | abs(m_sd2) > 1e98 | abs(m_hon) > 1e98
     set ok = 0
-    echo "cmp: error: VRECT $vv V: delay steps: a gate, HON or the supply current could not be read"
+    echo "cmp: error: VRECT $vv V: delay steps: gd, HON or the supply current could not be read"
   end
   if $ok = 1
     if abs(m_iw - m_i0) > 0.02*abs(m_i0) + 2n
@@ -381,35 +413,31 @@ foreach vv $passes
     end
   end
   if $ok = 1
-    if m_sd0 > h | m_sf0 > h | m_sd1 < h | m_sf1 < h | m_sd2 > h | m_sf2 > h
+    if m_sd0 > h | m_sd1 < h | m_sd2 > h
       set ok = 0
-      echo "cmp: error: VRECT $vv V: delay steps: gd and gf not low before the on step, high before the off step and low at the end"
+      echo "cmp: error: VRECT $vv V: delay steps: gd not low before the on step, high before the off step and low at the end"
     end
   end
   if $ok = 1
-    if abs(m_tb1) > 1e98 | abs(m_tb2) > 1e98 | abs(m_tgd1) > 1e98 | abs(m_tgd2) > 1e98 | abs(m_tgf1) > 1e98 | abs(m_tgf2) > 1e98
+    if abs(m_tb1) > 1e98 | abs(m_tb2) > 1e98 | abs(m_tgd1) > 1e98 | abs(m_tgd2) > 1e98
       set ok = 0
       echo "cmp: error: VRECT $vv V: delay steps: a crossing was not found"
     end
   end
   if $ok = 1
-    let don_gd = (m_tgd1 - m_tb1)*1e9
-    let don_gf = (m_tgf1 - m_tb1)*1e9
-    let doff_gd = (m_tgd2 - m_tb2)*1e9
-    let doff_gf = (m_tgf2 - m_tb2)*1e9
-    if don_gd <= 0 | don_gf <= 0 | doff_gd <= 0 | doff_gf <= 0
+    let d_on = (m_tgd1 - m_tb1)*1e9
+    let d_off = (m_tgd2 - m_tb2)*1e9
+    if d_on <= 0 | d_off <= 0
       set ok = 0
-      echo "cmp: error: VRECT $vv V: delay steps: a gate switched before B crossed its trip point"
+      echo "cmp: error: VRECT $vv V: delay steps: gd switched before B crossed its trip point"
     end
   end
   if $ok = 0
     let nerr = $nerr + 1
     set nerr = "$&nerr"
   else
-    let d_on = max(don_gd, don_gf)
-    let d_off = max(doff_gd, doff_gf)
     let d_all = max(d_on, d_off)
-    echo "cmp: VRECT $vv V: delay on gd $&don_gd gf $&don_gf ns, off gd $&doff_gd gf $&doff_gf ns"
+    echo "cmp: VRECT $vv V: delay on $&d_on ns, off $&d_off ns"
     if $npass = 0
       echo "delay_n_on_ns = $&d_on"
       echo "delay_n_off_ns = $&d_off"
@@ -545,25 +573,30 @@ foreach vv $passes
   set npass = 1
 end
 
-* ---- 5. delivery: B held at 0 V, then released with 70 uA * sin(theta) out of it, theta from 70 to
-*      190 degrees at 200 Hz, 25 nF + 2 pF on B, EN and ARM high, FEN low
-* Run theta 10 degrees past the current's zero. The 25 nF on the pass device's resistance lags the
-* pass current behind the source (62 us at 2.5 kOhm), so the release can come after the zero.
+* ---- 5. delivery through the transducer (state N: A at VRECT), EN high, ARM raised at 0.2 us, FEN low
+* The sine starts into its negative half cycle at 0 s, so that L carries no current at the operating
+* point. B is held at 0.4 VRECT, where an N to P flip at eta_F 0.6 leaves it, and released at 2 us;
+* Cp then pulls it through the trip point near 70 degrees at 3.7 V. Run to 190 degrees of the 200 Hz
+* source, because Cp on the delivery segment's resistance lags the pass current behind the source
+* (about 62 us at 2.5 kOhm), and the ring after the release needs 20 us more.
 alter vdd dc = $vr
 alter @venu[pwl] = [ 0 1 1 1 ]
 alter @vfenu[pwl] = [ 0 0 1 0 ]
-alter @varmu[pwl] = [ 0 0 1u 0 1.01u 1 ]
-alter @vb[pwl] = [ 0 0 1 0 ]
-alter cdl = 25.002n
-let tds = 5u
+alter @varmu[pwl] = [ 0 0 0.2u 0 0.21u 1 ]
+let vb0 = 0.4*$vr
+alter @vb[pwl] = [ 0 $&vb0 1 $&vb0 ]
+alter cdl = 1f
+let tds = 2u
 let tdso = tds + 1n
-let tde = tds + 5m*120/360
+let tde = 190/360/200
 alter @vbsc[pwl] = [ 0 1 $&tds 1 $&tdso 0 ]
-alter @vdlph[pwl] = [ 0 0 $&tds 0 $&tdso 0.38889 $&tde 1.05556 ]
+alter @vs1c[pwl] = [ 0 1 1 1 ]
+alter rtr = 1m
 tran 10n $&tde 0 1u
+let m_op = abs(v(xsrc.t)[0] - v(b)[0])
 alter cdl = 2p
 alter @vbsc[pwl] = [ 0 1 1 1 ]
-alter @vdlph[pwl] = [ 0 0 1 0 ]
+alter @vb[pwl] = [ 0 0 1 0 ]
 let h = $vr/2
 let hh = 0.95*$vr
 let m_i0 = vaq#branch[0]
@@ -576,7 +609,7 @@ let m_fn = 1e99
 let m_fl = 1e99
 let m_bmin0 = 1e99
 let m_bmin = 1e99
-meas tran m_iw avg vaq#branch from=2.5u to=$&tds
+meas tran m_iw avg vaq#branch from=1u to=$&tds
 meas tran m_dg0 find v(xdut.gd) at=$&tds
 let n1 = length(time) - 1
 let n2 = length(time) - 2
@@ -600,6 +633,10 @@ else
   if m_dg0 > h
     set ok = 0
     echo "cmp: error: delivery: gd high before B was released"
+  end
+  if m_op > 10m
+    set ok = 0
+    echo "cmp: error: delivery: the transducer's node and B differ by $&m_op V at 0 s, so the operating point was not reached"
   end
 end
 if $ok = 1
@@ -662,12 +699,15 @@ else
   echo "v_b_min_n_mv = $&x"
   echo "tdlv_n_us = $&tdlv"
   let x = m_bmin*1e3
-  let ton_us = (m_r1 - tds)*1e6
-  let trel_us = (m_fl - tds)*1e6
-  let isrc = 70*sin(pi*(7/18 + (m_fl - tds)/(tde - tds)*(2/3)))
-  let threl = 70 + (m_fl - tds)/(tde - tds)*120
-  echo "cmp: delivery: VRECT $vr V; turn-on $&ton_us us and release $&trel_us us after B was released; lowest B $&x mV"
-  echo "cmp: delivery: source current at the release $&isrc uA (theta $&threl degrees); trip points on $ton_n mV, off $toff_n mV"
+  let thon = m_r1*360*200
+  let threl = m_fl*360*200
+  let isrc = -70*sin(2*pi*200*m_fl)
+  echo "cmp: delivery: VRECT $vr V; turn-on at $&thon and release at $&threl degrees of the negative half cycle; lowest B $&x mV"
+  echo "cmp: delivery: source current at the release $&isrc uA (out of B positive); trip points on $ton_n mV, off $toff_n mV"
+  echo "cmp: ring_n: release $&m_fl s, release point $toff_n mV"
+  set wr_singlescale
+  set wr_vecnames
+  wrdata ring_n.dat v(b) v(xsrc.t)
   let m_onr = 1e99
   meas tran m_onr when v(on)=$&h rise=1 td=$&tds
   if abs(m_onr) < 1e98
@@ -682,6 +722,134 @@ else
   let nov = so[1,n1] * (1 - so[0,n2])
   let non = floor(mean(nov)*length(nov) + 0.5)
   echo "cmp: delivery: ON rose $&non times after the release, with gd held off by HOFF"
+end
+destroy all
+
+* ---- 6. N to P flip: B held at 0 V and A at VRECT until 1 us, so Cp starts at -VRECT with no
+*      current in L; then SW2 closes, FEN and FON rise, FON falls 1 us later and the comparator
+*      ends the flip; ARM low, so HOFF holds the delivery gate off
+alter vdd dc = $vr
+alter @venu[pwl] = [ 0 1 1 1 ]
+alter @varmu[pwl] = [ 0 0 1 0 ]
+let tsw = 1u
+let tswe = tsw + 1n
+let tfo = tsw + 1u
+let tfoe = tfo + 1n
+let tbf = tsw + 0.5u
+let tfa = tsw + 1.5u
+let tfae = tfa + 1n
+let tfe = tsw + 12u
+let tfem = tfe - 0.1u
+alter @vbsc[pwl] = [ 0 1 $&tsw 1 $&tswe 0 ]
+alter rtr = 1m
+alter @vs1c[pwl] = [ 0 1 $&tsw 1 $&tswe 0 ]
+alter @vs2c[pwl] = [ 0 0 $&tsw 0 $&tswe 1 ]
+alter @vfenu[pwl] = [ 0 0 $&tsw 0 $&tswe 1 ]
+alter @vfonu[pwl] = [ 0 0 $&tsw 0 $&tswe 1 $&tfo 1 $&tfoe 0 ]
+* flarm's corner at tbf puts a time point at the end of the lowest-B window, which meas does not
+* interpolate
+alter @vflarm[pwl] = [ 0 0 $&tbf 0 $&tfa 0 $&tfae 1 ]
+alter cdl = 1f
+tran 1n $&tfe 0 20n
+alter cdl = 2p
+let h = $vr/2
+let m_op = max(abs(v(xsrc.t)[0] - v(b)[0]), abs(v(af)[0] - $vr))
+let m_i0 = vaq#branch[0]
+let m_iw = 1e99
+let m_gf0 = 1e99
+let m_bf = 1e99
+let m_tg = 1e99
+let m_tz = 1e99
+let m_tr = 1e99
+let m_ipk = 1e99
+let m_fen = 1e99
+let m_ifl = 1e99
+meas tran m_iw avg vaq#branch from=0.5u to=$&tsw
+meas tran m_gf0 find v(xdut.gf) at=$&tsw
+meas tran m_bf min v(b) from=$&tsw to=$&tbf
+meas tran m_tg when v(xdut.gf)=$&h rise=1 td=0.5u
+meas tran m_ipk min l.xsrc.l1#branch from=$&tfo to=$&tfe
+meas tran m_tz when l.xsrc.l1#branch=0 rise=1 td=$&tfo
+meas tran m_tr when v(xdut.gf)=$&h fall=1 td=$&tfo
+meas tran m_fen find v(fen) at=$&tfem
+meas tran m_ifl avg vaq#branch from=4u to=6u
+set ok = 1
+if abs(m_iw) > 1e98 | abs(m_gf0) > 1e98 | abs(m_bf) > 1e98 | abs(m_ipk) > 1e98 | abs(m_fen) > 1e98 | abs(m_ifl) > 1e98
+  set ok = 0
+  echo "cmp: error: flip: gf, B, the loop current, FEN or the supply current could not be read"
+else
+  if abs(m_iw - m_i0) > 0.02*abs(m_i0) + 2n
+    set ok = 0
+    let x0 = m_i0*1e6
+    let xw = m_iw*1e6
+    echo "cmp: error: flip: the supply current moved after the operating point ($&x0 uA at 0 s, $&xw uA on average before the switch)"
+  end
+  if m_gf0 > h
+    set ok = 0
+    echo "cmp: error: flip: gf high before the switch closed"
+  end
+  if m_op > 10m
+    set ok = 0
+    echo "cmp: error: flip: Cp does not start at -VRECT with no current in L ($&m_op V off at 0 s), so the operating point was not reached"
+  end
+end
+if $ok = 1
+  if abs(m_tg) > 1e98
+    set ok = 0
+    echo "cmp: error: flip: gf never rose through VRECT/2"
+  end
+  if abs(m_tz) > 1e98
+    set ok = 0
+    echo "cmp: error: flip: the loop current never came back through zero"
+  end
+  if abs(m_tr) > 1e98
+    set ok = 0
+    echo "cmp: error: flip: gf never fell after FON (the comparator did not end the flip)"
+  end
+end
+if $ok = 1
+  let tsq = m_tr + 1.5u
+  if tsq > tfe
+    set ok = 0
+    echo "cmp: error: flip: gf fell less than 1.5 us before the run's end, so B's swing is undecided"
+  end
+  if m_fen > h
+    set ok = 0
+    echo "cmp: error: flip: FEN still high at the end (the bench's flip-end latch did not set)"
+  end
+end
+if $ok = 1
+  let m_bsw = 1e99
+  let m_bpk = 1e99
+  let m_ct = 1e99
+  let m_ca = 1e99
+  meas tran m_bsw max v(b) from=$&m_tr to=$&tsq
+  meas tran m_bpk min v(b) from=$&tfo to=$&m_tz
+  meas tran m_ct find v(xsrc.t) at=$&m_tz
+  meas tran m_ca find v(af) at=$&m_tz
+  if abs(m_bsw) > 1e98 | abs(m_bpk) > 1e98 | abs(m_ct) > 1e98 | abs(m_ca) > 1e98
+    set ok = 0
+    echo "cmp: error: flip: B's swing or Cp's voltage could not be read"
+  end
+end
+if $ok = 0
+  let nerr = $nerr + 1
+  set nerr = "$&nerr"
+else
+  let x = m_bf*1e3
+  echo "b_flip_n_mv = $&x"
+  let x = (m_tg - tsw)*1e9
+  echo "gf_flip_n_ns = $&x"
+  let x = (m_tr - m_tz)*1e9
+  echo "flip_end_n_ns = $&x"
+  let x = (m_bsw - $vr)*1e3
+  echo "b_swing_n_mv = $&x"
+  let ipk = -m_ipk*1e3
+  let eta = (m_ct - m_ca)/$vr
+  let iqf = m_ifl*1e6
+  echo "cmp: flip: peak current $&ipk mA, Cp from -$vr V to $&m_ct V at the current's zero (eta_F $&eta)"
+  let ron = -m_bpk/(-m_ipk)
+  echo "cmp: flip: lowest B $&m_bpk V after FON, $&ron Ohm at the peak current; adiode_n draws $&iqf uA with FEN high"
 end
 destroy all
 

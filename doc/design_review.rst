@@ -161,10 +161,14 @@ or a check can be wrong or a budget is missed, and low when only cost or tidines
      - With gf = s2 . EN . FEN the flip segment waits for the comparator: at tt, 3.7 V B falls to
        -0.68 V, stays under -0.3 V for 180 ns and drives up to 1.5 mA through body diodes.
      - high
-     - Built: the lean adiode_n has a force input FON set with the switch,
-       gf = EN . FEN . (s2 + FON), and the comparator still ends the flip.
-     - Flip-start part of the cmp bench with a row on the lowest B, bound by hand calculation.
-       Open, because the flip-start part is not built, so no bench drives FON yet.
+     - Built: gf = EN . FEN . (s2 + FON), with FON raised together with the switch, and FEN also
+       raises adiode_n's bias (MRS) so that the comparator ends the flip near the current's zero.
+     - Flip part of the cmp bench (SW2 a 13 Ohm bench switch, Cp preset at -VRECT, L 390 uH with
+       5 Ohm, 2 pF and the damper on B) with row ``b_flip_n`` on the lowest B in the first 500 ns
+       (bound -150 mV, its hand calculation in the row). Shown: -45 to -91 mV at every corner at
+       3.7 and 5.0 V and -57.4 mV in all 30 samples, gf at VRECT/2 1.2 to 1.8 ns after the switch
+       (sign-off run F of the working tree on 2026-12-21). A stand-in without the force input falls
+       to about -650 mV and fails the row (tests/test_cmp_bench.py).
    * - C5
      - At the flip start of C4 the source junction of XMN4 (on B) conducts 4.6 uA peak, 0.33 pC a
        flip, beside bias nodes at about 0.1 uA, and the extraction has no substrate model to see
@@ -243,19 +247,30 @@ or a check can be wrong or a budget is missed, and low when only cost or tidines
      - The delivery part draws an ideal half-sine from B with 2 pF, so the release ring behind C1
        (42 to 84 mV at 5.7 MHz) never reaches the edge count.
      - medium
-     - Drive the delivery part through the transducer subcircuit of ``timflip.source`` (L, R_L,
-       C_pin) with the damper in place.
-     - The cmp bench's delivery part. Open, taken by the issue "Pin-B damper, and the cmp bench
-       driven through the transducer".
+     - Built: the delivery part drives B through ``transducer_n`` (the reference transducer with
+       its sine started into the negative half cycle, so that L carries no current at the operating
+       point), pin A at VRECT, with the damper on B.
+     - The cmp bench's delivery part and its rows, and the ring after the release (``ring_n_mv``,
+       ``settle_n_us``, row ``settle_n`` at most 5 us). Shown in sign-off run F: one gate edge at
+       every corner and sample, release current 3.3 to 6.6 uA over the corners and 2.7 to 5.1 uA
+       over the samples. The ring takes B back below the release point by 23.8 to 42.2 mV, which
+       turns the comparator on once more while HOFF holds the gate off, and B stays within 1 mV of
+       the transducer's node 0.33 to 2.57 us after the release (1.24 to 2.16 us over the samples).
+       The last millivolt is the comparator's own kick on B as it switches, not the ring.
    * - D7
      - On ideal elements (eta_F 0.6, 4 V) the ring after a flip reaches 0.775 V past VRECT for
        13.9 us and costs 13,700 time points a flip at Gear with reltol 1e-3, about 87 % of a
        projected flip_rect run.
      - medium
-     - A damper from B to VSS (about 14 kOhm with 4 pF) took the ring past VRECT to none and the
-       held run from 310,199 to 19,684 time points, with power and eta_F within 0.1 %.
-     - The op bench's ring figures and state-change count, and the cost per run. Open, taken by
-       the issue "Pin-B damper, and the cmp bench driven through the transducer".
+     - Built: the ``damper`` cell, 14 kOhm of res_xhigh_po_0p69 in series with 4 pF of
+       cap_mim_m3_1 from B to VSS (2,715 um2, clean in drc, lvs and pex). By hand a 6 uA release
+       settles within 1 mV in 0.47 us, against 691 us for L and C_pin alone (``timflip.damper``,
+       held against ngspice in tests/test_damper.py).
+     - Partly shown: on the half-wave review deck (case 3, three cycles at the cmp bench's
+       tolerances) the damper cuts the time points 5.3 times at tt, 7.0 times at ff -40 C and
+       2.9 times at ss 125 C, with the same gate edges (Run costs against the budget, section
+       Half-wave review deck with the pin-B damper). The op bench's ring figures and state-change
+       count stay open until flip_rect and the op bench exist.
    * - D8
      - Scaled from measured runs, the whole sign-off comes to about 429,000 CPU-s at the cmp
        bench's tolerances and 50,000 at Gear with reltol 1e-3, against 4,800.
@@ -263,8 +278,10 @@ or a check can be wrong or a budget is missed, and low when only cost or tidines
      - The damper, cells without nA-fed latches, lean cells, preset states, no 2 ns step where
        nothing switches, and 25 CPU-s or less for a three-cycle flip_rect run.
      - Each bench's cost on its first extracted run and the whole CI on 2 cores. Partly shown: the
-       cmp bench on the lean cell is in Run costs against the budget, section cmp bench since the
-       lean adiode_n. The other benches are not built.
+       cmp bench with the transducer and the flip part costs 70 CPU-s a corner run and 54 a
+       mismatch run (sign-off run F's decks alone), and the half-wave case with the damper takes
+       13,616 time points against 72,050 without it at tt (Run costs against the budget). The op,
+       sweep and soa benches are not built.
    * - D9
      - Holding VRECT at 200 kOhm under the guard's lowest trip at every corner, the sizer finds
        sizes only with that trip at 5.2 V or over, while S1 asks VRECT at or under about 4.6 to
@@ -280,18 +297,28 @@ or a check can be wrong or a budget is missed, and low when only cost or tidines
      - high
      - Blanking stays, the damper is kept for the ring's decay and the cost, and the overshoot is
        bounded through the eta_F spread (E2).
-     - The op bench's state-change count and ring figures at every corner. Open, taken by the
-       issue "Pin-B damper, and the cmp bench driven through the transducer".
+     - The op bench's state-change count and ring figures at every corner. Open, because flip_rect
+       and the op bench are not built. The cmp bench's flip part prints B's first swing after the
+       release (``b_swing_n_mv``): 166 to 3,049 mV over VRECT at the corners in sign-off run F.
+       The bench has no D1, so the current left in L by a late release rings B freely there.
    * - E2
      - With the damper and eta_F 0.736, B stays at or under 5.5 V only up to VRECT 4.558 V at
        ff -40 C with a release 200 ns late, while the guard must lie above VRECT at 200 kOhm
        (5.13 to 5.20 V at the cold corners).
      - high
      - eta_F is held within about 0.60 to 0.66 at every corner, which leaves the guard a window of
-       about 4.8 to 5.4 V, and the flip ends within about 100 ns of the current's zero.
-     - ``op.eta_f`` against the band at every corner, the flip-end figure of the cmp bench's flip
-       part, and the ``soa`` row at open load. Open, taken by the issue "The sizer on the repaired
-       comparator".
+       about 4.8 to 5.4 V, and the flip ends within about 100 ns of the current's zero. Built so far:
+       FEN raises adiode_n's bias, so that its comparator ends the flip sooner.
+     - Row ``flip_end_n`` (gf's fall within 100 ns of the zero of L's current, flip part of the cmp
+       bench). Partly shown in sign-off run F: -68 to +96 ns at every corner at 3.7 and 5.0 V, but
+       -12 to +133 ns over the 30 samples, 2 outside (``flip_end_n_mc`` on the pending list). The
+       late samples are those with the release point nearest 0 V (-8.2 mV in sample 5). Three other
+       biases were tried on the flip part alone: without the raise the flip ended 342 ns late at
+       tt; with a device across MR1 as well (MR1 at half or two thirds of its resistance) B fell to
+       -0.6 to -0.7 V during the flip and the flip ended 131 ns early at tt, or 54 ns early at tt
+       and 117 ns early at ff -40 C. At VRECT 1.7 V (tt, the bench alone) the flip ends 383 ns
+       late. ``op.eta_f`` and the ``soa`` row stay open, taken by the issue "The sizer on the
+       repaired comparator".
    * - E3
      - With a guard trip at 4.6 V the largest load reachable by charge balance is 166 to 199 kOhm
        at four of the five corners, so the locked sweep cannot span 50 to 200 kOhm.
@@ -304,10 +331,11 @@ or a check can be wrong or a budget is missed, and low when only cost or tidines
      - At VRECT 1.7 V a damper resistor of 5 V devices held on is 5.8 MOhm at B = 0.68 V and
        318 MOhm at 0.85 V (tt), where B settles after a flip at the sweep's 50 kOhm end.
      - medium
-     - R is the kit's high-resistance poly (``res_xhigh_po``), with its reason written in the
-       schematic and the README.
-     - The damper's ring figures at 1.7 V in the cmp bench and at the sweep's 50 kOhm end. Open,
-       taken by the issue "Pin-B damper, and the cmp bench driven through the transducer".
+     - Built: R is the kit's high-resistance poly (res_xhigh_po_0p69), with its reason written in the
+       damper's schematic and the README.
+     - The damper's ring figures at 1.7 V in the cmp bench and at the sweep's 50 kOhm end. Open: the
+       cmp bench's rows run at 3.7 and 5.0 V. At 1.7 V (tt, the bench alone on run F's cells) the
+       delivery releases at 189.9 degrees, too near the end of the run for the 20 us ring window.
    * - E5
      - The budget rows summed to 4,850 CPU-s against their own 4,800, a three-cycle flip_rect run
        scales to 31 to 63 CPU-s against 25, and the area targets summed to 32,000 um2 against

@@ -76,7 +76,7 @@ def test_empty_value_of_a_deck_figure_fails_the_run():
 def test_bench_figure_names():
     names = deck_figures((DECK.parents[2] / "benches" / "cmp.sp").read_text())
     print(f"  benches/cmp.sp echoes {len(names)} figures")
-    assert len(names) == 14 and {"dlv_edges_n", "vstep_on_n", "delay_n_low_ns"} <= names
+    assert len(names) == 18 and {"dlv_edges_n", "vstep_on_n", "delay_n_low_ns", "flip_end_n_ns"} <= names
 
 
 def test_meas_lines_are_not_figures():
@@ -136,6 +136,19 @@ def test_deck_rewriting(tmp_path):
     assert not [line for line in default if line.startswith("option")]
     assert len(default) == len(present) - 1
     print(f"  {len(present)} lines rewritten at ff 125 C 5 V")
+
+
+def test_other_includes_taken_from_the_deck_folder(tmp_path):
+    for cell in ("adiode_n", "flip_ctrl"):
+        (tmp_path / f"{cell}.spice").write_text(f".subckt {cell} a\n.ends\n")
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "source.spice").write_text("* source\n")
+    text = DECK.read_text() + ".include ../source.spice\n"
+    lines = rewrite(text, "present", "tt", 27, 3.7, tmp_path, tmp_path / "benches").splitlines()
+    assert f".include {(tmp_path / 'source.spice').resolve()}" in lines
+    with pytest.raises(ConvergeError, match=r"missing\.spice: included file not found"):
+        rewrite(DECK.read_text() + ".include ../missing.spice\n", "present", "tt", 27, 3.7, tmp_path,
+                tmp_path / "benches")
 
 
 def test_missing_netlist_names_it(tmp_path):

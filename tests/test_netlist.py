@@ -57,3 +57,17 @@ def test_messages_are_one_line():
         with pytest.raises(NetlistError) as err:
             parse(CASES / f"{case}.spice", kit="sky130A")
         assert "\n" not in str(err.value)
+
+
+def test_passives_are_read_apart_from_mos():
+    sub = parse(CASES / "damper_small.spice", kit="sky130A")
+    assert sub.ports == ["B", "VSS"] and sub.devices == []
+    res, cap = sub.passives
+    assert (res.kind, res.nets, res.w, res.l, res.m) == ("resistor", ("d", "B", "VSS"), 0.69, 4.44, 1)
+    assert (cap.kind, cap.nets, cap.w, cap.l, cap.m) == ("capacitor", ("d", "VSS"), 22.2, 22.2, 4)
+    assert unique_devices(sub) == {}
+
+
+def test_passive_with_wrong_nets_fails():
+    with pytest.raises(NetlistError, match=r"bad_mim\.spice:3: capacitor XCD .* has 3 nets, not 2"):
+        parse(CASES / "bad_mim.spice", kit="sky130A")

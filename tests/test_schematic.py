@@ -19,6 +19,13 @@ def test_adiode_n_netlist_builds(tmp_path):
     assert "XMPF B gf VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=160 nf=16" in text
 
 
+def test_damper_netlist_holds_its_passives(tmp_path):
+    text = build("damper", src=ROOT / "xschem", out=tmp_path).read_text()
+    assert ".subckt damper B VSS" in text
+    assert "XRD d B VSS sky130_fd_pr__res_xhigh_po_0p69 L=4.44" in text
+    assert "XCD d VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=4 m=4" in text
+
+
 def test_missing_schematic_fails_clearly(tmp_path):
     with pytest.raises(SchematicError, match=r"schematic .*nosuch\.sch not found"):
         build("nosuch", src=ROOT / "xschem", out=tmp_path)

@@ -81,6 +81,27 @@ def test_same_spec_same_text(spec):
     assert Transducer.from_spec(spec).subckt() == Transducer.from_spec(spec).subckt()
 
 
+def test_named_half_cycle_source(tmp_path):
+    # the cmp bench's delivery source: its sine starts into the negative half cycle
+    from timflip.source import main
+    out = tmp_path / "transducer_n.spice"
+    assert main([str(ROOT / "spec" / "reference.toml"), "--phase", "180", "--name", "transducer_n",
+                 "-o", str(out)]) == 0
+    text = out.read_text()
+    assert ".subckt transducer_n A B VSS" in text and ".ends transducer_n" in text
+    assert "--phase 180 --name transducer_n" in text
+    assert re.search(r"SIN\(0 \S+ \S+ 0 0 180\)", text)
+
+
+def test_bad_name_refused(tmp_path, capsys):
+    from timflip.source import main
+    out = tmp_path / "bad.spice"
+    assert main([str(ROOT / "spec" / "reference.toml"), "--name", "2 bad", "-o", str(out)]) == 1
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and "not a plain name" in err[0]
+    assert not out.exists()
+
+
 @pytest.mark.parametrize("x, text", [(70e-6, "70u"), (25e-9, "25n"), (1e6, "1meg"), (390e-6, "390u"),
                                      (5.0, "5"), (2e-12, "2p"), (200.0, "200"), (50e3, "50k"),
                                      (1e-3, "1m"), (0.5, "500m")])

@@ -8,7 +8,7 @@ T {Sizes of MPD, MPF, MR1, MR2, MR3 written by the sizer: timflip size spec/refe
 T {adiode_n: ground-referred active diode D2 of flip_rect. Pass device from B to VSS in two segments (MPD delivery, MPF flip),
 comparator COM_N sensing B against VSS with a preset offset, so that it releases before the current reverses; Schmitt trigger; gates and drivers.
 ON is the comparator's state. flip_ctrl keeps the delivery rule: HON holds the delivery gate on for the minimum on-time, HOFF holds it off after the release.
-FEN enables the flip segment, FON forces it on at the start of a flip; the comparator ends the flip. EN = 0: bias off, o1 high, s2 = ON = gd = gf = 0.
+FEN enables the flip segment and raises the bias (MRS), FON forces the segment on at the start of a flip; the comparator ends the flip. EN = 0: bias off, o1 high, s2 = ON = gd = gf = 0.
 Supplied from VRECT; nfet_g5v0d10v5 and pfet_g5v0d10v5 only. Bias mirrors and input pair are sized by area for mismatch.
 cg is decoupled to VSS only (MCG), so a step on VRECT does not move the trip point.
 ON and s2 can pulse high for about 40 ns while the bias starts after EN rises, so the control arms the diode and raises FEN only once the bias runs.} -300 -400 0 0 0.4 0.4 {}
@@ -121,6 +121,44 @@ C {lab_pin.sym} 340 370 0 1 {name=l29 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 300 400 0 0 {name=l30 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 340 430 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 340 400 0 1 {name=l32 sig_type=std_logic lab=VSS}
+T {1a. Flip mode: while FEN is high MRS shorts MR2-3, so the cell draws 2.3 to 6.1 uA instead of 0.9 to 2.1 uA
+and the comparator ends a flip 68 ns early to 96 ns late against the current's zero over the corners (cmp bench, flip part)} 0 620 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 60 800 0 0 {name=MRS
+W=0.84
+L=0.5
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 80 770 0 1 {name=l901 sig_type=std_logic lab=r1}
+C {lab_pin.sym} 40 800 0 0 {name=l902 sig_type=std_logic lab=fenb}
+C {lab_pin.sym} 80 830 0 1 {name=l903 sig_type=std_logic lab=rs}
+C {lab_pin.sym} 80 800 0 1 {name=l904 sig_type=std_logic lab=VRECT}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 800 0 0 {name=MFI1
+W=0.42
+L=0.5
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 340 770 0 1 {name=l905 sig_type=std_logic lab=fenb}
+C {lab_pin.sym} 300 800 0 0 {name=l906 sig_type=std_logic lab=FEN}
+C {lab_pin.sym} 340 830 0 1 {name=l907 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 340 800 0 1 {name=l908 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 580 800 0 0 {name=MFI2
+W=0.84
+L=0.5
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 600 770 0 1 {name=l909 sig_type=std_logic lab=VRECT}
+C {lab_pin.sym} 560 800 0 0 {name=l910 sig_type=std_logic lab=FEN}
+C {lab_pin.sym} 600 830 0 1 {name=l911 sig_type=std_logic lab=fenb}
+C {lab_pin.sym} 600 800 0 1 {name=l912 sig_type=std_logic lab=VRECT}
 T {2. EN buffer; start-up: MSA-MSB feed nb while EN = 1 and run is low; run rises once the bias runs} 980 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 0 0 0 {name=MI1
 W=0.42

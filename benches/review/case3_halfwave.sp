@@ -4,13 +4,18 @@
 * as the low diode and D1's body diode as the high one. Per delivery it prints the rising edges of the
 * delivery gate xdut.gd, the rising edges of the comparator's ON and the lowest B. A figure that
 * cannot be had ends the run with a "case3: error:" line and quit 1.
-* Run it with benches/review/case3_halfwave.sh RUNDIR CORNER TEMP NETLIST, which builds the run folder
-* (corner.sp, cell.spice, flip_ctrl.spice, transducer.spice, .spiceinit) and runs ngspice in it.
+* Run it with benches/review/case3_halfwave.sh RUNDIR CORNER TEMP NETLIST [DAMPER], which builds the
+* run folder (corner.sp, cell.spice, flip_ctrl.spice, transducer.spice, pin_b.sp, .spiceinit and, with
+* DAMPER, damper.spice) and runs ngspice in it.
 
 .include corner.sp
 .include cell.spice
 .include flip_ctrl.spice
 .include transducer.spice
+
+* The script writes pin_b.sp, which places the damper `xdmp b 0 damper` when DAMPER is given and
+* is only a comment otherwise, because ngspice has no conditional include.
+.include pin_b.sp
 
 .param vrect=3.7 wp=1000 nfp=100
 

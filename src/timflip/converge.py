@@ -41,8 +41,10 @@ def option_index(lines: list[str]) -> int:
     return found[0]
 
 
-def rewrite(text: str, setting: str, process: str, temp: float, vdd: float, netlists: Path) -> str:
-    """The deck for one run: setting, corner, temperature, vdd and the netlists' absolute paths."""
+def rewrite(text: str, setting: str, process: str, temp: float, vdd: float, netlists: Path,
+            base: Path | None = None) -> str:
+    """The deck for one run: setting, corner, temperature, vdd and the netlists' absolute paths.
+    Other relative includes are taken from base, the deck's own folder."""
     lines = text.splitlines()
     k = option_index(lines)
     if setting == "gear3":
@@ -61,6 +63,13 @@ def rewrite(text: str, setting: str, process: str, temp: float, vdd: float, netl
             path = (netlists / f"{cell.group(1)}.spice").resolve()
             if not path.is_file():
                 raise ConvergeError(f"{path}: netlist not found")
+            lines[k] = f".include {path}"
+            continue
+        other = re.match(r"\.include\s+(\S+)\s*$", line, re.I)
+        if other and base is not None and not Path(other.group(1)).is_absolute():
+            path = (base / other.group(1)).resolve()
+            if not path.is_file():
+                raise ConvergeError(f"{path}: included file not found")
             lines[k] = f".include {path}"
     lines[libs[0]] = " ".join(lines[libs[0]].split()[:2] + [process])
     lines.insert(libs[0] + 1, f".temp {temp:g}")
@@ -172,7 +181,7 @@ def converge(deck: Path, corners: list, vdds: list[float], jobs: int, out: Path,
     runs = {}
     for setting in SETTINGS:
         for process, temp, vdd in points:
-            body = rewrite(text, setting, process, temp, vdd, netlists)
+            body = rewrite(text, setting, process, temp, vdd, netlists, deck.resolve().parent)
             folder = out / f"{setting}_{process}_{temp:g}_{vdd:g}"
             folder.mkdir(parents=True, exist_ok=True)
             (folder / "deck.sp").write_text(body)

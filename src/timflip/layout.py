@@ -94,6 +94,10 @@ def build(cell: str, netlist: str | Path | None = None, floorplan: str | Path | 
         sub = nl.parse(netlist, kit, cell)
     except nl.NetlistError as exc:
         raise LayoutError(str(exc)) from None
+    if sub.passives:
+        names = ", ".join(f"{p.name} ({p.model})" for p in sub.passives)
+        raise LayoutError(f"{netlist}: .subckt {cell} holds {names}, which this MOS flow does not draw; "
+                          f"draw the cell with a layout script of its own")
     if not sub.devices:
         raise LayoutError(f"{netlist}: .subckt {cell} holds no device to draw")
     say(f"layout: 1/4 parsed {_rel(netlist)}: "

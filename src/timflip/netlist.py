@@ -1,8 +1,9 @@
-"""Read an xschem-written SPICE netlist: one subcircuit, its ports and its MOS devices.
+"""Read an xschem-written SPICE netlist: one subcircuit, its ports, its MOS devices and passives.
 
 Only what the layout needs is interpreted: the device's nets (D G S B), its model and
-W, L, nf, m (mult). Other parameters are kept as text. Every fault raises NetlistError
-with a one-line message naming the file and line.
+W, L, nf, m (mult). Other parameters are kept as text. Passives (the kit's poly resistors and
+MIM capacitors) are read with their nets, W, L and m; the MOS layout flow does not draw them.
+Every fault raises NetlistError with a one-line message naming the file and line.
 """
 
 from __future__ import annotations
@@ -18,6 +19,17 @@ KIT_MODELS = {
 }
 
 MOS_NETS = 4  # D G S B
+
+# Passives a netlist may hold, per kit: model -> (kind, terminals). A cell that holds one is drawn
+# by a layout script of its own, because timflip.layout places MOS devices only.
+_XHIGH_PO = "sky130_fd_pr__res_xhigh_po"
+KIT_PASSIVES = {
+    "sky130A": {
+        _XHIGH_PO: ("resistor", 3),
+        **{f"{_XHIGH_PO}_{w}": ("resistor", 3) for w in ("0p35", "0p69", "1p41", "2p85", "5p73")},
+        "sky130_fd_pr__cap_mim_m3_1": ("capacitor", 2),
+    },
+}
 
 
 class NetlistError(Exception):
@@ -46,15 +58,33 @@ class Device:
 
 
 @dataclass
+class Passive:
+    name: str
+    nets: tuple[str, ...]  # resistor: two ends and the substrate; capacitor: top plate, bottom plate
+    model: str
+    kind: str  # resistor or capacitor
+    w: float  # um; a fixed-width resistor's width comes from its model name
+    l: float  # um
+    m: int
+    line: int = 0
+
+    def as_dict(self) -> dict:
+        return {"name": self.name, "nets": list(self.nets), "model": self.model, "kind": self.kind,
+                "w": self.w, "l": self.l, "m": self.m, "line": self.line}
+
+
+@dataclass
 class Subckt:
     name: str
     ports: list[str]
     devices: list[Device]
     path: str
+    passives: list[Passive] = field(default_factory=list)
 
     def as_dict(self) -> dict:
         return {"name": self.name, "ports": self.ports, "path": self.path,
-                "devices": [d.as_dict() for d in self.devices]}
+                "devices": [d.as_dict() for d in self.devices],
+                "passives": [p.as_dict() for p in self.passives]}
 
 
 def pdk_root() -> Path:
@@ -69,6 +99,11 @@ def check_kit(kit: str) -> tuple[str, ...]:
     if kit not in KIT_MODELS:
         raise NetlistError(f"kit '{kit}' has no device list in timflip.netlist (known: {', '.join(KIT_MODELS)})")
     return KIT_MODELS[kit]
+
+
+def accepted(kit: str) -> str:
+    """The models a netlist on this kit may hold, for messages."""
+    return f"MOS {', '.join(KIT_MODELS[kit])}; passives {', '.join(KIT_PASSIVES.get(kit, {}))}"
 
 
 _NUM = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?([a-zA-Z]*)$")
@@ -156,22 +191,28 @@ def _tokens(text: str) -> list[str]:
     return out
 
 
-def _device(path: Path, num: int, toks: list[str], models: tuple[str, ...], kit: str) -> Device:
-    where = f"{path}:{num}"
-    name = toks[0]
+def _split(toks: list[str]) -> tuple[list[str], dict[str, str]]:
+    """An element's positional tokens (nets, then model) and its parameters, keys in lower case."""
     pos = [t for t in toks[1:] if "=" not in t]
     kv = {}
     for t in toks[1:]:
         if "=" in t:
             k, v = t.split("=", 1)
             kv[k.strip().lower()] = v.strip()
+    return pos, kv
+
+
+def _device(path: Path, num: int, toks: list[str], models: tuple[str, ...], kit: str) -> Device:
+    where = f"{path}:{num}"
+    name = toks[0]
+    pos, kv = _split(toks)
     if not pos:
         raise NetlistError(f"{where}: device {name} has no nets and no model")
     model = pos[-1]
     nets = tuple(pos[:-1])
     if model not in models:
-        raise NetlistError(f"{where}: device {name} uses model '{model}', which this flow does not draw on {kit} "
-                           f"(accepted: {', '.join(models)})")
+        raise NetlistError(f"{where}: device {name} uses model '{model}', which timflip does not accept on {kit} "
+                           f"(accepted: {accepted(kit)})")
     if len(nets) != MOS_NETS:
         raise NetlistError(f"{where}: device {name} ({model}) has {len(nets)} nets, a MOS has {MOS_NETS} (D G S B)")
 
@@ -203,10 +244,45 @@ def _device(path: Path, num: int, toks: list[str], models: tuple[str, ...], kit:
     return Device(name, nets, model, round(w, 6), round(l, 6), int(round(nf)), int(round(m)), rest, num)
 
 
+def _passive(path: Path, num: int, toks: list[str], kit: str) -> Passive:
+    where = f"{path}:{num}"
+    name = toks[0]
+    pos, kv = _split(toks)
+    model = pos[-1]
+    nets = tuple(pos[:-1])
+    kind, terminals = KIT_PASSIVES[kit][model]
+    if len(nets) != terminals:
+        raise NetlistError(f"{where}: {kind} {name} ({model}) has {len(nets)} nets, not {terminals}")
+
+    def num_of(key: str) -> float:
+        try:
+            return spice_number(kv[key])
+        except KeyError:
+            raise NetlistError(f"{where}: {kind} {name} has no {key.upper()}") from None
+        except ValueError:
+            raise NetlistError(f"{where}: {kind} {name} has {key.upper()}={kv[key]}, not a number") from None
+
+    # a fixed-width resistor (res_xhigh_po_0p69) takes its width from its name
+    fixed = re.fullmatch(rf"{_XHIGH_PO}_(\d)p(\d+)", model)
+    w = float(f"{fixed[1]}.{fixed[2]}") if fixed else num_of("w")
+    l = num_of("l")
+    m = next((num_of(key) for key in ("m", "mult", "mf") if key in kv), 1.0)
+    if w < 1e-3:
+        w *= 1e6
+    if l < 1e-3:
+        l *= 1e6
+    if m < 1 or abs(m - round(m)) > 1e-9:
+        raise NetlistError(f"{where}: {kind} {name} has m={m:g}, not a positive whole number")
+    if w <= 0 or l <= 0:
+        raise NetlistError(f"{where}: {kind} {name} has W={w:g} L={l:g}; both must be positive")
+    return Passive(name, nets, model, kind, round(w, 6), round(l, 6), int(round(m)), num)
+
+
 def parse(path: str | os.PathLike, kit: str = "sky130A", subckt: str | None = None) -> Subckt:
     """Parse the netlist at path; return the subcircuit `subckt` (default: the first one)."""
     path = Path(path)
     models = check_kit(kit)
+    passives = KIT_PASSIVES.get(kit, {})
     if not path.is_file():
         raise NetlistError(f"{path}: netlist not found (build it with `make netlists`)")
     found: list[Subckt] = []
@@ -244,11 +320,15 @@ def parse(path: str | os.PathLike, kit: str = "sky130A", subckt: str | None = No
         if first in "xm":
             if len(toks) < 3:
                 raise NetlistError(f"{path}:{num}: cannot parse element line '{text[:60]}'")
-            cur.devices.append(_device(path, num, toks, models, kit))
+            pos, _ = _split(toks)
+            if pos and pos[-1] in passives:
+                cur.passives.append(_passive(path, num, toks, kit))
+            else:
+                cur.devices.append(_device(path, num, toks, models, kit))
         elif first.isalpha():
             elem = toks[0]
-            raise NetlistError(f"{path}:{num}: element {elem} is not a device this flow draws on {kit} "
-                               f"(accepted: {', '.join(models)})")
+            raise NetlistError(f"{path}:{num}: element {elem} is not a device timflip accepts on {kit} "
+                               f"(accepted: {accepted(kit)})")
         else:
             raise NetlistError(f"{path}:{num}: cannot parse line '{text[:60]}'")
     if cur is not None:

@@ -2,6 +2,7 @@
 the other terminal pin A, C_pin from each pin to VSS (architecture, section 1).
 
     python3 -m timflip.source spec/reference.toml [-o build/source/transducer.spice] [--phase 0]
+                              [--name transducer]
 
 One class, Transducer, emits one SPICE subcircuit `transducer A B VSS` through a jinja2 template
 (templates/transducer.spice.j2). Every bench includes that file and reads nothing else of the
@@ -74,6 +75,8 @@ class Transducer:
             command = f"python3 -m timflip.source {self.origin}"
             if self.phase_deg:
                 command += f" --phase {self.phase_deg:g}"
+            if name != "transducer":
+                command += f" --name {name}"
         vals = {k: spice_value(getattr(self, k)) for k in ("ip", "fp", "cp", "rp", "l", "r_l", "c_pin")}
         return _ENV.get_template(TEMPLATE).render(name=name, origin=self.origin, command=command,
                                                   phase=f"{self.phase_deg:g}", **vals)
@@ -90,13 +93,15 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("spec")
     ap.add_argument("-o", "--out", default="build/source/transducer.spice")
     ap.add_argument("--phase", type=float, default=0.0, help="phase of the sine, degrees (default 0)")
+    ap.add_argument("--name", default="transducer", help="name of the subcircuit (default transducer)")
     args = ap.parse_args(argv)
     try:
         src = Transducer.from_spec(load(args.spec), phase_deg=args.phase)
-    except SpecError as err:
+        path = src.write(args.out, name=args.name)
+    except (SpecError, ValueError) as err:
         print(f"timflip.source: {err}", file=sys.stderr)
         return 1
-    print(f"source {args.spec}: {src.write(args.out)}")
+    print(f"source {args.spec}: {path}")
     return 0
 
 

@@ -1,6 +1,6 @@
 * adiode_n_dead.spice -- behavioural stand-in of adiode_n for tests/test_cmp_bench.py, not a design
-* A cell whose bias never starts: gd, gf and ON stay low whatever B does. 1 uA from VRECT while
-* EN is high.
+* A cell whose bias never starts: ON stays low whatever B does, so gd rises only with HON and gf
+* only with FON. The switches are those of adiode_n_standin.spice. 1 uA from VRECT while EN is high.
 .subckt adiode_n B EN FEN FON HON HOFF ON VRECT VSS
 * input levels
 Bena ena  0 V = u(v(EN,VSS) - 0.5*v(VRECT,VSS))
@@ -26,11 +26,14 @@ Bon  oni  0 V = v(VRECT,VSS)*v(g)
 Ron  oni  ON 1k
 Con  ON   0 1p
 
-* supply current, pass switch on gd, body diode
+* supply current, pass switches on gd and gf, body diode
 Bq   VRECT VSS I = 1u*v(ena)
 Bsc  sc   0 V = v(gd,VSS)/v(VRECT,VSS)
 Sp   B    VSS sc 0 spass
 .model spass sw vt=0.25 vh=0.05 ron=2.5k roff=1e12
+Bsf  sf   0 V = v(gf,VSS)/v(VRECT,VSS)
+Sf   B    VSS sf 0 sflip
+.model sflip sw vt=0.25 vh=0.05 ron=12 roff=1e12
 Dbd  VSS  B dbody
 .model dbody d is=1e-14 n=1
 .ends

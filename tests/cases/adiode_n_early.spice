@@ -1,6 +1,7 @@
 * adiode_n_early.spice -- behavioural stand-in of adiode_n for tests/test_cmp_bench.py, not a design
-* adiode_n_standin.spice whose delivery gate, with FEN low, is a 1 us one-shot of the comparator
-* and ignores HON. It releases about 1 us after the turn-on.
+* adiode_n_standin.spice with a 25 Ohm delivery switch. In a delivery the switch pulls B up past
+* the release point soon after the turn-on, so only flip_ctrl's minimum on-time holds the gate on,
+* and the gate falls with HON.
 .subckt adiode_n B EN FEN FON HON HOFF ON VRECT VSS
 * input levels
 Bena ena  0 V = u(v(EN,VSS) - 0.5*v(VRECT,VSS))
@@ -13,9 +14,11 @@ Bhof hofa 0 V = u(v(HOFF,VSS) - 0.5*v(VRECT,VSS))
 Rcg  cg   VSS 1k
 
 * comparator on cg - B, on above 9 mV and off below 4 mV
-Bc   nc   0 V = v(cg) - v(B)
+* Its control is scaled by 1000, because the switch's own step control lets the control move 50 mV
+* a step, which at 1:1 let a flip's 20 ns steps release it about 9 ns early.
+Bc   nc   0 V = 1k*(v(cg) - v(B))
 S1   ns   0 nc 0 scmp
-.model scmp sw vt=6.5m vh=2.5m ron=1 roff=1e9
+.model scmp sw vt=6.5 vh=2.5 ron=1 roff=1e9
 Vone one  0 1
 R1   one  ns 1k
 Bs   s    0 V = u(0.5 - v(ns))
@@ -26,13 +29,8 @@ Rx   x    0 1e12
 Bx   0    x I = 1p/100n*v(s)*min(1, max(0, (1.1 - v(x))/1m)) - 1p/200n*(1 - v(s))*min(1, max(0, v(x)/1m))
 Bg   g    0 V = v(ena)*(v(s)*u(v(x) - 1) + (1 - v(s))*u(v(x) - 0.1))
 
-* one-shot: p rises 1 V in 1 us while g is high and resets in 10 ns while it is low
-Cp   p    0 1p
-Rp   p    0 1e12
-Bp   0    p I = 1p/1u*v(g)*min(1, max(0, (1.1 - v(p))/1m)) - 1p/10n*(1 - v(g))*min(1, max(0, v(p)/1m))
-
 * gates and ON through 1 kOhm into 1 pF
-Bgd  gdi  0 V = v(VRECT,VSS)*v(ena)*(1 - v(hofa))*v(g)*max(v(fena), 1 - u(v(p) - 1))
+Bgd  gdi  0 V = v(VRECT,VSS)*v(ena)*(1 - v(hofa))*max(v(g), v(hona))
 Rgd  gdi  gd 1k
 Cgd  gd   0 1p
 Bgf  gfi  0 V = v(VRECT,VSS)*v(ena)*v(fena)*max(v(g), v(fona))
@@ -42,11 +40,14 @@ Bon  oni  0 V = v(VRECT,VSS)*v(g)
 Ron  oni  ON 1k
 Con  ON   0 1p
 
-* supply current, pass switch on gd, body diode
+* supply current, pass switches on gd and gf, body diode
 Bq   VRECT VSS I = 1u*v(ena)
 Bsc  sc   0 V = v(gd,VSS)/v(VRECT,VSS)
 Sp   B    VSS sc 0 spass
-.model spass sw vt=0.25 vh=0.05 ron=2.5k roff=1e12
+.model spass sw vt=0.25 vh=0.05 ron=25 roff=1e12
+Bsf  sf   0 V = v(gf,VSS)/v(VRECT,VSS)
+Sf   B    VSS sf 0 sflip
+.model sflip sw vt=0.25 vh=0.05 ron=12 roff=1e12
 Dbd  VSS  B dbody
 .model dbody d is=1e-14 n=1
 .ends

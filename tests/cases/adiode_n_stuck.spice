@@ -1,6 +1,7 @@
 * adiode_n_stuck.spice -- behavioural stand-in of adiode_n for tests/test_cmp_bench.py, not a design
-* adiode_n_standin.spice whose comparator, once on while armed (HOFF and FEN low), stays on
-* until EN falls. It never releases.
+* adiode_n_standin.spice whose comparator, once on for 100 us while armed (HOFF and FEN low),
+* stays on until EN falls. The delay steps hold it on for 40 us at most, a delivery for about
+* 1.5 ms, so it never releases a delivery and nothing else changes.
 .subckt adiode_n B EN FEN FON HON HOFF ON VRECT VSS
 * input levels
 Bena ena  0 V = u(v(EN,VSS) - 0.5*v(VRECT,VSS))
@@ -13,9 +14,11 @@ Bhof hofa 0 V = u(v(HOFF,VSS) - 0.5*v(VRECT,VSS))
 Rcg  cg   VSS 1k
 
 * comparator on cg - B, on above 9 mV and off below 4 mV
-Bc   nc   0 V = v(cg) - v(B)
+* Its control is scaled by 1000, because the switch's own step control lets the control move 50 mV
+* a step, which at 1:1 let a flip's 20 ns steps release it about 9 ns early.
+Bc   nc   0 V = 1k*(v(cg) - v(B))
 S1   ns   0 nc 0 scmp
-.model scmp sw vt=6.5m vh=2.5m ron=1 roff=1e9
+.model scmp sw vt=6.5 vh=2.5 ron=1 roff=1e9
 Vone one  0 1
 R1   one  ns 1k
 Bs   s    0 V = u(0.5 - v(ns))
@@ -26,10 +29,16 @@ Rx   x    0 1e12
 Bx   0    x I = 1p/100n*v(s)*min(1, max(0, (1.1 - v(x))/1m)) - 1p/200n*(1 - v(s))*min(1, max(0, v(x)/1m))
 Bg   g    0 V = v(ena)*(v(s)*u(v(x) - 1) + (1 - v(s))*u(v(x) - 0.1))
 
-* latch: q sets in 10 ns once g is high while armed (HOFF and FEN low) and resets while EN is low
+* timer: tm rises 1 V in 100 us while g is high and armed, resets in 10 ns otherwise
+Ctm  tm   0 1p
+Rtm  tm   0 1e12
+Btm  arm  0 V = v(ena)*(1 - v(fena))*(1 - v(hofa))*v(g)
+Btt  0    tm I = 1p/100u*v(arm)*min(1, max(0, (1.1 - v(tm))/1m)) - 1p/10n*(1 - v(arm))*min(1, max(0, v(tm)/1m))
+
+* latch: q sets in 10 ns once the timer has run out and resets while EN is low
 Cq   q    0 1p
 Rq   q    0 1e12
-Bql  0    q I = 1p/10n*v(ena)*(1 - v(fena))*(1 - v(hofa))*v(g)*min(1, max(0, (1.1 - v(q))/1m)) - 1p/10n*(1 - v(ena))*min(1, max(0, v(q)/1m))
+Bql  0    q I = 1p/10n*u(v(tm) - 1)*min(1, max(0, (1.1 - v(q))/1m)) - 1p/10n*(1 - v(ena))*min(1, max(0, v(q)/1m))
 Bgq  gq   0 V = max(v(g), u(v(q) - 0.5))
 
 * gates and ON through 1 kOhm into 1 pF
@@ -43,11 +52,14 @@ Bon  oni  0 V = v(VRECT,VSS)*v(gq)
 Ron  oni  ON 1k
 Con  ON   0 1p
 
-* supply current, pass switch on gd, body diode
+* supply current, pass switches on gd and gf, body diode
 Bq   VRECT VSS I = 1u*v(ena)
 Bsc  sc   0 V = v(gd,VSS)/v(VRECT,VSS)
 Sp   B    VSS sc 0 spass
 .model spass sw vt=0.25 vh=0.05 ron=2.5k roff=1e12
+Bsf  sf   0 V = v(gf,VSS)/v(VRECT,VSS)
+Sf   B    VSS sf 0 sflip
+.model sflip sw vt=0.25 vh=0.05 ron=12 roff=1e12
 Dbd  VSS  B dbody
 .model dbody d is=1e-14 n=1
 .ends

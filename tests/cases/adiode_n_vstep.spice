@@ -14,9 +14,11 @@ Ccg  cg   VRECT 1p
 Rcg  cg   VSS 100k
 
 * comparator on cg - B, on above 9 mV and off below 4 mV
-Bc   nc   0 V = v(cg) - v(B)
+* Its control is scaled by 1000, because the switch's own step control lets the control move 50 mV
+* a step, which at 1:1 let a flip's 20 ns steps release it about 9 ns early.
+Bc   nc   0 V = 1k*(v(cg) - v(B))
 S1   ns   0 nc 0 scmp
-.model scmp sw vt=6.5m vh=2.5m ron=1 roff=1e9
+.model scmp sw vt=6.5 vh=2.5 ron=1 roff=1e9
 Vone one  0 1
 R1   one  ns 1k
 Bs   s    0 V = u(0.5 - v(ns))
@@ -38,11 +40,14 @@ Bon  oni  0 V = v(VRECT,VSS)*v(g)
 Ron  oni  ON 1k
 Con  ON   0 1p
 
-* supply current, pass switch on gd, body diode
+* supply current, pass switches on gd and gf, body diode
 Bq   VRECT VSS I = 1u*v(ena)
 Bsc  sc   0 V = v(gd,VSS)/v(VRECT,VSS)
 Sp   B    VSS sc 0 spass
 .model spass sw vt=0.25 vh=0.05 ron=2.5k roff=1e12
+Bsf  sf   0 V = v(gf,VSS)/v(VRECT,VSS)
+Sf   B    VSS sf 0 sflip
+.model sflip sw vt=0.25 vh=0.05 ron=12 roff=1e12
 Dbd  VSS  B dbody
 .model dbody d is=1e-14 n=1
 .ends

@@ -13,10 +13,11 @@ tracked in doc/design_review.rst; measured costs of each run are in doc/budget.m
 
 | cell | what | state |
 |---|---|---|
-| adiode_n | ground-referred active diode (62 devices): common-gate comparator COM_N with a preset offset, starved Schmitt trigger, gates gd = EN.!HOFF.(s2 + HON) and gf = EN.FEN.(s2 + FON), drivers, NMOS pass device in two segments (delivery 0.61 um, flip 160 um at L 0.5 um, and the bias resistor's length, all set by the sizer); ON is the comparator's state | xschem schematic and symbol; layout built from source (15,583 um2), clean in signoff's drc, lvs and pex; cmp bench (benches/cmp.sp) with flip_ctrl on the extracted netlists at five corners and 30 mismatch samples: trip points, delays, iq, a delivery part, a VRECT-step part; own rows on edges, release current, release point, time from turn-on to release and turn-ons by a VRECT step (signoff/rectifier.toml; doc/design_review.rst C1 to C3, D2, D5) |
+| adiode_n | ground-referred active diode (65 devices): common-gate comparator COM_N with a preset offset, starved Schmitt trigger, gates gd = EN.!HOFF.(s2 + HON) and gf = EN.FEN.(s2 + FON), drivers, NMOS pass device in two segments (delivery 0.61 um, flip 160 um at L 0.5 um, and the bias resistor's length, all set by the sizer); ON is the comparator's state; FEN also raises the bias (MRS shorts two of the three bias resistor segments) so that the comparator ends a flip near the current's zero | xschem schematic and symbol; layout built from source (16,134 um2), clean in signoff's drc, lvs and pex; cmp bench (benches/cmp.sp) with flip_ctrl and the damper on the extracted netlists at five corners and 30 mismatch samples: trip points, delays, iq, a VRECT-step part, a delivery driven through the transducer with the ring after the release, and an N to P flip with FON; own rows on edges, release current, release point, time from turn-on to release, turn-ons by a VRECT step, the ring's settling, the lowest B at the flip's start and the flip's end (signoff/rectifier.toml; doc/design_review.rst C1 to C4, D2, D5, D6, E2) |
 | flip_ctrl | control, first part (82 devices): the delivery rule for both diodes. Per diode an arming input ARM and the comparator's state ON in, hold on (HON) and hold off (HOFF) out: the first turn-on is latched and held for a minimum on-time of 2.4 to 8.2 us at 3.7 and 5.0 V, the first release after it is latched and held until ARM falls | xschem schematic and symbol; layout built from source (7,718 um2), clean in drc, lvs and pex; fctrl bench (benches/fctrl.sp): the hold outputs against a table of input sequences and the minimum on-time, at five corners and VRECT 1.7, 3.7 and 5.0 V |
+| damper | pin-B damper (2 devices): 14 kOhm of res_xhigh_po_0p69 (L 4.44 um) in series with 4 pF of cap_mim_m3_1 (4 units of 22.2 x 22.2 um, top plate on the inner node, met3 bottom plate on VSS) from B to VSS. By hand, a 6 uA release moves B by 52 mV at most and B stays within 1 mV after 0.47 us, against 84 mV and 691 us for L and C_pin alone. R is the kit's high-resistance poly because 5 V devices held on leave a dead band at mid-rail when VRECT is low: a transmission gate of them (W 1 L 10) is 5.8 MOhm at B = 0.68 V and 318 MOhm at 0.85 V with VRECT 1.7 V at tt (design review E4) | xschem schematic and symbol; layout drawn by its own Magic script, layout/damper.tcl (2,715 um2, of which the resistor's strip is about 270 um2), clean in drc, lvs and pex; extracted 14.0 kOhm and 4.19 pF at tt; hand figures equal to ngspice on ideal elements within 0.001 % (tests/test_damper.py) |
 
-| source model | spec/reference.toml (the reference case, each value once, with its unit), timflip.spec (reads and checks it), timflip.source (the transducer subcircuit `transducer A B VSS` that every bench includes, written to build/source/transducer.spice by `make source`) | open-circuit amplitude 2.227 V in ngspice against 2.228 V by hand (tests/test_source.py) |
+| source model | spec/reference.toml (the reference case, each value once, with its unit), timflip.spec (reads and checks it), timflip.source (the transducer subcircuit `transducer A B VSS` that every bench includes, written to build/source/transducer.spice by `make source`, and a copy `transducer_n` whose sine starts into the negative half cycle for the cmp bench's delivery part) | open-circuit amplitude 2.227 V in ngspice against 2.228 V by hand (tests/test_source.py) |
 | equations | timflip.equations: eq. (2) of the reference paper as printed, the charge-balance model, the RLC flip relation, the ideal full bridge, Voc; `timflip predict` prints them | tests against the paper's 82.7 uW at 3.71 V and hand calculations (tests/test_equations.py) |
 | gm/ID tables | timflip.gmid: nfet_g5v0d10v5 and pfet_g5v0d10v5 at the five corners, one ngspice process and one model load a corner (`timflip tables` or `make tables`, into build/tables); lookup by VGS or gm/ID, worst corner | direct operating points of two sized devices at every corner within 0.7 % of the tables, Ron W at tt within 1 % of the figures measured earlier (tests/test_gmid.py) |
 | sizer | timflip.sizer (`timflip size spec/reference.toml`, `make size`): SLSQP from seeded starts over the comparator bias, the flip and delivery segments of both diodes and both flip switches; charge-balance power less control power; flip efficiency, guard, delay, iq, area and release-current constraints at every corner; writes the cells that exist through xschem/sizes.toml and predictions to build/predict.json (doc/sizer.md) | tests/test_sizer.py: a known optimum, an infeasible case, each term against a hand calculation, each constraint just past its bound, the committed schematic re-sized byte for byte; the re-sized adiode_n's comparator within 3.4 % of the prediction at every corner (doc/sizer.md) |
@@ -26,7 +27,7 @@ Everything not built or not met yet is listed, a row each with its reason, in si
 
 ## Choosing a bench's tolerances
 
-    signoff extract signoff/rectifier.toml adiode_n flip_ctrl
+    signoff extract signoff/rectifier.toml adiode_n flip_ctrl damper
     python3 -m timflip.converge benches/cmp.sp --corner tt:27 --corner ff:125 --vdd 3.7 --vdd 5.0 --jobs 6
 
 runs a bench standalone on the extracted cells with its own `option` line, with Gear at reltol 1e-3
@@ -43,6 +44,11 @@ eta_F allows), and for eq. (2), the charge-balance model and the ideal full brid
 power, VRECT there, the load that holds it and whether it lies inside the load range, with the
 band of eta_F that keeps the charge-balance optimum inside it. `python3 -m timflip.spec FILE`
 checks a spec file alone; a bad field gives one line naming it and exit 1.
+
+    python3 -m timflip.damper spec/reference.toml --r 14k --c 4p --i 6u
+
+works out pin B's ring after a release of the given current into L, with the damper and with L and
+C_pin alone, and prints the largest excursion and the time after which B stays within 1 mV.
 
     timflip size spec/reference.toml                       # needs build/tables (make tables)
 

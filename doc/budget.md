@@ -13,6 +13,12 @@ Sign-off run C is `signoff run signoff/rectifier.toml -j 7` of the working tree 
 cells and benches the lean adiode_n commit holds. Runs A and B of that day came before the last
 changes to the comparator's trigger, flip_ctrl's latch done and the cmp bench's tolerances.
 
+Sign-off run F is `signoff run signoff/rectifier.toml -j 7 --out build/lead_work/runF` of the working
+tree on 2026-12-21 whose cells and benches the pin-B damper commit holds: adiode_n with the flip-mode
+bias (65 devices), the damper, and the cmp bench driven through the transducer with a flip part, at
+Gear, reltol 1e-4, trtol 1, chgtol 1e-15 and vntol 1e-7. Runs D and E of that day came before the
+last changes to the bench's tolerances and its reading of the flip's end.
+
 ## Budget lines
 
 | item | runs (5 corners) | CPU-s a run (target) | CPU-s |
@@ -29,9 +35,34 @@ changes to the comparator's trigger, flip_ctrl's latch done and the cmp bench's 
 
 | cell | target area (um2) | devices | area (um2) | run |
 |---|---|---|---|---|
-| adiode_n | 10,000 | 62 | 15,583 | sign-off run C |
-| flip_ctrl (with the guard, power-on detector and start-up path) | 8,000 | 82 (delivery rule only) | 7,718 | sign-off run C |
+| adiode_n | 10,000 | 65 | 16,134 | sign-off run F |
+| flip_ctrl (with the guard, power-on detector and start-up path) | 8,000 | 82 (delivery rule only) | 7,718 | sign-off run F |
+| damper | 1,000 for the resistor, the MIM over other devices | 2 | 2,715 standing alone | sign-off run F |
 | flip_rect | 40,000 (specification 50,000) | not built | | |
+
+## cmp bench with the transducer and the flip part
+
+The delivery part now runs 2.64 ms through the transducer instead of 1.67 ms from an ideal source,
+and the flip part adds 13 us of an N to P flip. Run F's decks of tt 3.7 V, ss 125 C 3.7 V and
+sample 1, run again alone with signoff's header (three at once on 8 cores, `/usr/bin/time ngspice -b
+run.sp`), cost 69.9, 63.3 and 54.3 CPU-s, against the budget's 15 for a corner run and 10 for a
+mismatch run. In a standalone tt deck of the bench as it stood between runs D and E, timed with `rusage` after each analysis,
+the VRECT-step part took 8,596 time points and 33 of about 100 CPU-s, because pin A was held at
+VRECT and the step rang L with the floating pin's 2 pF for the whole part. The bench now opens the
+transducer's switches outside the delivery and flip parts. The whole of run F took 6 min
+on 8 cores (`-j 7`), 335 s of it in the spec check.
+
+Convergence run E is `python3 -m timflip.converge benches/cmp.sp --corner tt:27 --corner ff:125 --vdd
+3.7 --vdd 5.0 --jobs 6 --out build/converge_e` on run F's extracted cells (2026-12-21). Only the
+present setting holds the bench's own checks at every point, so it stays:
+
+| setting | CPU-s, 4 points | state |
+|---|---|---|
+| Gear, reltol 1e-4, trtol 1, chgtol 1e-15, vntol 1e-7 (present) | 307.7 | reference |
+| Gear, reltol 1e-3 | 139.6 | tt: the diode never released; ff 125 C: 2 gate edges at 5.0 V, release current 1,140 % off at 3.7 V |
+| ngspice defaults | 105.7 | every point failed a check of the bench (release current undecided, or never released) |
+
+The ring figures come from the post script, so a convergence run does not compare them.
 
 ## cmp bench since the lean adiode_n
 
@@ -70,6 +101,38 @@ runs) took 1,383 CPU-s (22 min 51 s user, 12 s system) in 3 min 23 s on 8 cores.
 
 With the delivery rule inside adiode_n the bench cost more than ten times its line. Those figures
 are kept in the design review, findings R7 and D8.
+
+## Half-wave review deck with the pin-B damper
+
+After every release the off-chip L (390 uH) rings with pin B's 2 pF, and at the cmp bench's
+tolerances the solver follows that ring in short steps. The pin-B damper (`damper B VSS`, 14 kOhm
+in series with 4 pF) ends the ring within about a microsecond. The table gives the cost of case 3
+of the review decks guide (three cycles, 15 ms at VRECT 3.7 V, 2 us step limit) on the extracted
+adiode_n and flip_ctrl, with and without the extracted damper on B, at the cmp bench's tolerances
+(Gear, reltol 1e-4, trtol 1, chgtol 1e-15). The adiode_n used has the flip-mode bias boost, which is
+off here because FEN is held low.
+
+| case | corner | damper | CPU-s | time points | gd edges a delivery |
+|---|---|---|---|---|---|
+| 3 | tt 27 C | no | 339.6 | 72,050 | 1 / 1 / 1 |
+| 3 | tt 27 C | yes | 77.0 | 13,616 | 1 / 1 / 1 |
+| 3 | ff -40 C | no | 493.0 | 106,014 | 1 / 1 / 1 |
+| 3 | ff -40 C | yes | 72.4 | 15,046 | 1 / 1 / 1 |
+| 3 | ss 125 C | no | 187.3 | 38,564 | 1 / 1 / 1 |
+| 3 | ss 125 C | yes | 83.0 | 13,328 | 1 / 1 / 1 |
+
+These runs were made on 2026-12-21 from the working tree, with uncommitted changes on top of
+commit 1925cac, with `bash benches/review/case3_halfwave.sh` and run folders under build/case3_cost,
+two at a time while other jobs shared the machine (load average 3 to 7). Every run ended with exit
+0. Without the damper a run takes 5.3 times the time points and 4.4 times the CPU-seconds of the
+run with it at tt 27 C, 7.0 and 6.8 times at ff -40 C, and 2.9 and 2.3 times at ss 125 C. Each
+figure includes the 7.5 CPU-s of the kit's `.lib` line, and a damped run comes close to the 7,500
+points that the 2 us step limit alone sets.
+
+The CPU-seconds of these runs are high because of the shared machine, so the time points are the
+firmer comparison. Sign-off run C's extracted adiode_n (without the boost), run again the same way
+at tt 27 C right after, took the same 70,077 points as in the review decks guide but 368.6 CPU-s
+against 188.6. A repeat of the tt pair gave the same time points and 317.3 and 76.0 CPU-s.
 
 ## Earlier cmp and sign-off runs
 

@@ -69,9 +69,11 @@ case stays open as `miss:review_s2_passive_start`.
 benches/review/case3_halfwave.sp holds VRECT at 3.7 V with an ideal source and places adiode_n
 between VSS and pin B of the reference transducer, with D1's body diode as the high diode. Half N of
 flip_ctrl takes adiode_n's ON and drives its HON and HOFF, and half P is idle (ON_P and ARM_P low).
-EN rises at 5 us and stays high, and FEN and FON are low. ARM_N rises at 1 ms, after the bias has
-started, and is pulled low for 50 us at 7 and 12 ms, in the positive half cycles while the cell is
-idle, to re-arm the rule once a cycle. The deck runs three cycles (15 ms) with a 2 us step limit on one thread.
+EN rises at 5 us and stays high, and FEN and FON are low, so adiode_n's flip-mode bias boost stays
+off. ARM_N rises at 1 ms, after the bias has started, and is pulled low for 50 us at 7 and 12 ms, in
+the positive half cycles while the cell is idle, to re-arm the rule once a cycle. The deck runs three
+cycles (15 ms) with a 2 us step limit on one thread. The pin-B damper (`damper B VSS`) can be placed
+from B to VSS. Without it, L rings with C_pin after every release.
 
 In each delivery window the deck counts the rising edges of the delivery gate xdut.gd through
 VRECT/2. It also counts the rising edges of ON, because the rule hides the comparator's own toggles
@@ -110,11 +112,21 @@ tt 27 C with the cmp bench's integration settings as follows:
     CASE3_OPTIONS="method=gear reltol=1e-4 trtol=1 chgtol=1e-15" \
       bash benches/review/case3_halfwave.sh build/review/case3_tt27_gear tt 27 build/extracted/adiode_n.spice
 
+To run with the pin-B damper, you give its netlist as a fifth argument:
+
+    signoff extract signoff/rectifier.toml damper
+    CASE3_OPTIONS="method=gear reltol=1e-4 trtol=1 chgtol=1e-15" \
+      bash benches/review/case3_halfwave.sh build/review/case3_tt27_gear_damper tt 27 \
+      build/extracted/adiode_n.spice build/extracted/damper.spice
+
 The script copies the deck, the netlist as cell.spice, flip_ctrl.spice from the netlist's folder, the
-source subcircuit and the kit's spinit into the run folder. It then runs ngspice under
-`/usr/bin/time` and prints the figures, the errors and the CPU-seconds. CASE3_OPTIONS holds the body
-of one `.option` line, and without it the run uses ngspice's defaults. The script stops with an error
-if flip_ctrl.spice is not beside the netlist.
+source subcircuit and the kit's spinit into the run folder. It also writes pin_b.sp, which the deck
+includes. With a fifth argument the script copies that netlist as damper.spice, and pin_b.sp
+includes it and places `xdmp b 0 damper`. Without it pin_b.sp holds only a comment, and B has no
+damper. The script then runs ngspice under `/usr/bin/time` and prints the damper it placed, the
+figures, the errors and the CPU-seconds. CASE3_OPTIONS holds the body of one `.option` line, and
+without it the run uses ngspice's defaults. The script stops with an error if flip_ctrl.spice is not
+beside the netlist.
 
 ### Results
 
@@ -143,6 +155,25 @@ flip_ctrl, already armed, took the pulse as a turn-on, held HON for the minimum 
 HOFF, which stayed high until the re-arm at 7.05 ms, so delivery 1 ran on the body diode (B down to
 -381 to -419 mV). The control must therefore arm a diode only after its bias has started, as the
 architecture's rule on bias start-up before the end of blanking asks.
+
+The runs of 2026-12-21 under build/case3_cost repeat the three Gear runs on the extracted cells of
+the working tree, in which adiode_n has the flip-mode bias boost, once without the damper and once
+with the extracted damper on B. Every run ended with exit 0, and the damper leaves the figures
+almost as they were:
+
+| run folder | corner | damper | gd edges | ON edges | lowest B (mV) |
+|---|---|---|---|---|---|
+| tt27_nodamper | tt 27 C | no | 1 / 1 / 1 | 2 / 2 / 1 | -97.0 / -97.7 / -97.7 |
+| tt27_damper | tt 27 C | yes | 1 / 1 / 1 | 2 / 2 / 1 | -97.0 / -97.7 / -97.7 |
+| ff-40_nodamper | ff -40 C | no | 1 / 1 / 1 | 3 / 3 / 2 | -74.9 / -75.7 / -75.7 |
+| ff-40_damper | ff -40 C | yes | 1 / 1 / 1 | 3 / 3 / 2 | -74.9 / -75.7 / -75.7 |
+| ss125_nodamper | ss 125 C | no | 1 / 1 / 1 | 2 / 2 / 1 | -144.8 / -145.1 / -145.1 |
+| ss125_damper | ss 125 C | yes | 1 / 1 / 1 | 2 / 2 / 1 | -144.7 / -145.0 / -144.9 |
+
+The lowest B moves by 0.11 mV at most with the damper, and a run without it costs 2.3 to 6.8 times
+the CPU-seconds of one with it (Run costs against the budget). At ff -40 C ON rose three times in
+delivery 2 with and without the damper, against twice on run C's cells, while the gate still rose
+once. The cause was not looked into.
 
 ### Earlier result
 
