@@ -256,7 +256,10 @@ or a check can be wrong or a budget is missed, and low when only cost or tidines
        over the samples. The ring takes B back below the release point by 23.8 to 42.2 mV, which
        turns the comparator on once more while HOFF holds the gate off, and B stays within 1 mV of
        the transducer's node 0.33 to 2.57 us after the release (1.24 to 2.16 us over the samples).
-       The last millivolt is the comparator's own kick on B as it switches, not the ring.
+       The last millivolt is the comparator's own kick on B as it switches, not the ring. With an
+       empty damper (tt, 3.7 V, the bench alone on run F's cells) the ring is 43.3 mV and B settles
+       in 2.62 us, far sooner than the 691 us of L and C_pin alone, because the comparator's input
+       device (source on B) loads the ring while B is below 0 V.
    * - D7
      - On ideal elements (eta_F 0.6, 4 V) the ring after a flip reaches 0.775 V past VRECT for
        13.9 us and costs 13,700 time points a flip at Gear with reltol 1e-3, about 87 % of a
@@ -269,7 +272,9 @@ or a check can be wrong or a budget is missed, and low when only cost or tidines
      - Partly shown: on the half-wave review deck (case 3, three cycles at the cmp bench's
        tolerances) the damper cuts the time points 5.3 times at tt, 7.0 times at ff -40 C and
        2.9 times at ss 125 C, with the same gate edges (Run costs against the budget, section
-       Half-wave review deck with the pin-B damper). The op bench's ring figures and state-change
+       Half-wave review deck with the pin-B damper). In the cmp bench at tt, 3.7 V an empty damper
+       takes the delivery part from 4,674 to 95,034 time points and the whole run from about 70
+       to 345 CPU-s, and B's swing after the flip's release from 1.23 to 3.76 V over VRECT. The op bench's ring figures and state-change
        count stay open until flip_rect and the op bench exist.
    * - D8
      - Scaled from measured runs, the whole sign-off comes to about 429,000 CPU-s at the cmp
@@ -311,7 +316,7 @@ or a check can be wrong or a budget is missed, and low when only cost or tidines
        FEN raises adiode_n's bias, so that its comparator ends the flip sooner.
      - Row ``flip_end_n`` (gf's fall within 100 ns of the zero of L's current, flip part of the cmp
        bench). Partly shown in sign-off run F: -68 to +96 ns at every corner at 3.7 and 5.0 V, but
-       -12 to +133 ns over the 30 samples, 2 outside (``flip_end_n_mc`` on the pending list). The
+       -12 to +133 ns over the 30 samples, 2 outside (``miss:flip_end_n_mc``; the row prints as a stretch). The
        late samples are those with the release point nearest 0 V (-8.2 mV in sample 5). Three other
        biases were tried on the flip part alone: without the raise the flip ended 342 ns late at
        tt; with a device across MR1 as well (MR1 at half or two thirds of its resistance) B fell to

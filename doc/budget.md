@@ -49,7 +49,10 @@ run.sp`), cost 69.9, 63.3 and 54.3 CPU-s, against the budget's 15 for a corner r
 mismatch run. In a standalone tt deck of the bench as it stood between runs D and E, timed with `rusage` after each analysis,
 the VRECT-step part took 8,596 time points and 33 of about 100 CPU-s, because pin A was held at
 VRECT and the step rang L with the floating pin's 2 pF for the whole part. The bench now opens the
-transducer's switches outside the delivery and flip parts. The whole of run F took 6 min
+transducer's switches outside the delivery and flip parts. With the damper emptied (a subcircuit
+with no devices, tt 3.7 V, the bench alone on run F's extracted cells) the deck took 345.4 CPU-s and
+its delivery part 95,034 time points against 4,674, because L then rings with pin B's capacitance
+while B sits above 0 V before the turn-on. The whole of run F took 6 min
 on 8 cores (`-j 7`), 335 s of it in the spec check.
 
 Convergence run E is `python3 -m timflip.converge benches/cmp.sp --corner tt:27 --corner ff:125 --vdd
