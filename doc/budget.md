@@ -177,6 +177,8 @@ tolerances, against 25 CPU-s for a three-cycle flip_rect run.
 | of which `signoff run`'s spec check | 1,649 s | | same run |
 | `bash .ci/run` whole, with the lean adiode_n, flip_ctrl and their benches (254 tests, 142 s) | 881 s (14.7 min) | 1,590 | clean clone of commit e337d04 in /tmp/ci17, empty HOME, 2 cores (`taskset -c 0,1`); exit 0, SIGNOFF OPEN |
 | of which `signoff run`'s spec check | 680 s | | same run |
+| `bash .ci/run` whole, with the damper, the cmp bench through the transducer and its flip part (315 tests, 149 s) | 1,283 s (21.4 min) | 2,375 | clean clone of commit 9f93aa6 in /tmp/ci18b.ssOl, empty HOME, 2 cores (`taskset -c 0,1`); exit 0, SIGNOFF OPEN |
+| of which `signoff run`'s spec check | 1,076 s | | same run |
 
 The model study is not part of CI.
 
