@@ -171,12 +171,9 @@ rect m3 [expr {$res_x + 0.15}] $bar_y0 [expr {$res_x + 1.35}] $bar_y1
 rect via3 [expr {$res_x + 0.87}] [expr {$bar_y0 + 0.14}] [expr {$res_x + 1.19}] [expr {$bar_y0 + 0.46}]
 rect m4 [expr {$res_x + 0.75}] $bar_y0 [expr {($columns - 1) * $pitch_x + $plate_x + 0.3}] $bar_y1
 
-# Bring the lower end (B) up to met2
+# Bring the lower end (B) up to met2, its pin below on met3
 rect via1 [expr {$res_x - 0.13}] [expr {$end_bottom - 0.13}] [expr {$res_x + 0.13}] [expr {$end_bottom + 0.13}]
 rect m2 [expr {$res_x - 0.3}] [expr {$end_bottom - 0.6}] [expr {$res_x + 0.3}] [expr {$end_bottom + 0.6}]
-at [expr {$res_x - 0.3}] [expr {$end_bottom - 0.6}] [expr {$res_x + 0.3}] [expr {$end_bottom + 0.6}]
-label B center m2
-port make 1
 
 # Tie the guard ring to VSS: mcon on its left side, met1 down to a met2 strap under the array
 set ring_x0 [expr {$res_x + $rx0 + 0.125}]
@@ -191,8 +188,20 @@ rect m2 [expr {$ring_x0 - 0.2}] $vss_y0 $array_x1 $vss_y1
 for {set x [expr {$array_x0 + 1.0}]} {$x + 0.28 < $array_x1 - 1.0} {set x [expr {$x + 2.0}]} {
     rect via2 $x [expr {$vss_y0 + 0.46}] [expr {$x + 0.28}] [expr {$vss_y0 + 0.74}]
 }
-at [expr {$array_x0 + 2.0}] $vss_y0 [expr {$array_x0 + 3.0}] $vss_y1
-label VSS center m2
+
+# Pin both ports on met3 at the cell's lower edge, for assembly: B by via2 from its met2 pad,
+# VSS as the bottom plates' own met3 strip carried down. B's met3 stays over 1.2 um from the
+# bottom plates (capm.2b_a), because the resistor stands 3 um left of the array.
+select top cell
+set edge [expr {[lindex [box values] 1] / double($scale)}]
+rect via2 [expr {$res_x - 0.14}] [expr {$end_bottom - 0.14}] [expr {$res_x + 0.14}] [expr {$end_bottom + 0.14}]
+rect m3 [expr {$res_x - 0.2}] $edge [expr {$res_x + 0.2}] [expr {$end_bottom + 0.3}]
+at [expr {$res_x - 0.2}] $edge [expr {$res_x + 0.2}] [expr {$edge + 0.6}]
+label B center m3
+port make 1
+rect m3 [expr {$array_x0 + 2.0}] $edge [expr {$array_x0 + 2.4}] $strip_y0
+at [expr {$array_x0 + 2.0}] $edge [expr {$array_x0 + 2.4}] [expr {$edge + 0.6}]
+label VSS center m3
 port make 2
 
 # Write the GDS

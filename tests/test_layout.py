@@ -54,15 +54,16 @@ def test_small_netlist_builds_with_labelled_ports(tmp_path):
     out = tmp_path / "adiode_n.gds"
     summary = build("adiode_n", netlist=SMALL, floorplan=PLAN, out=out, work=tmp_path, say=lambda _: None)
     assert out.is_file() and summary["area_um2"] > 0
-    assert len(list((tmp_path / "devices" / "adiode_n").glob("*.gds"))) == 8
+    # each of the 8 unique devices with its ring and without it
+    assert len(list((tmp_path / "devices" / "adiode_n").glob("*.gds"))) == 16
     import klayout.db as db
     ly = db.Layout()
     ly.read(str(out))
     top = ly.top_cell()
     assert top.name == "adiode_n"
-    labels = {s.text.string for s in top.shapes(ly.layer(69, 5)).each() if s.is_text()}
+    labels = {s.text.string for s in top.shapes(ly.layer(70, 5)).each() if s.is_text()}
     assert labels == {"B", "VSS", "VRECT", "FLIP_EN"}
-    assert not top.shapes(ly.layer(69, 16)).is_empty()
+    assert not top.shapes(ly.layer(70, 16)).is_empty()
 
 
 def test_cell_with_passives_is_refused(tmp_path):
@@ -90,9 +91,10 @@ def test_damper_script_labels_its_ports(tmp_path):
     ly.read(str(out))
     top = ly.top_cell()
     assert top.name == "damper"
-    labels = {s.text.string for s in top.shapes(ly.layer(69, 5)).each() if s.is_text()}
+    labels = {s.text.string for s in top.shapes(ly.layer(70, 5)).each() if s.is_text()}
     assert labels == {"B", "VSS"}
-    assert top.shapes(ly.layer(69, 16)).size() == 2
+    pins = [s.bbox() for s in top.shapes(ly.layer(70, 16)).each()]
+    assert len(pins) == 2 and all(p.bottom == top.bbox().bottom for p in pins), "pins not on the lower edge"
 
 
 def test_damper_script_refuses_a_netlist_without_resistor(tmp_path):

@@ -64,7 +64,7 @@ C {lab_pin.sym} 600 0 0 1 {name=l12 sig_type=std_logic lab=VRECT}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 60 200 0 0 {name=MP2
 W=32
 L=8
-nf=2
+nf=4
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -357,7 +357,7 @@ C {lab_pin.sym} 3020 0 0 1 {name=l92 sig_type=std_logic lab=VRECT}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3260 0 0 0 {name=MSF
 W=16
 L=2
-nf=2
+nf=4
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -742,7 +742,7 @@ C {lab_pin.sym} 4000 1000 0 1 {name=l2084 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4240 1000 0 0 {name=MF2
 W=8
 L=0.5
-nf=1
+nf=2
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X

@@ -114,10 +114,13 @@ def build(cell: str, netlist: str | Path | None = None, floorplan: str | Path | 
     cell_json = work / f"{cell}.json"
     cell_json.write_text(json.dumps(data, indent=1) + "\n")
     dev_list = work / f"{cell}.devices.txt"
+    # each device also without its ring (CELL_ng), for the floorplan's function groups
+    drawn = [(c["cell"], c, c["guard"]) for c in cells.values()]
+    drawn += [(f"{c['cell']}_ng", c, 0) for c in cells.values()]
     dev_list.write_text("# CELL MODEL W(per finger, um) L(um) NF GUARD\n" + "".join(
-        f"{c['cell']} {c['model']} {c['w']:g} {c['l']:g} {c['nf']} {c['guard']}\n" for c in cells.values()))
+        f"{name} {c['model']} {c['w']:g} {c['l']:g} {c['nf']} {guard}\n" for name, c, guard in drawn))
     say(f"layout: 2/4 wrote {_rel(cell_json)} and {_rel(dev_list)}: "
-        f"{len(cells)} unique devices")
+        f"{len(cells)} unique devices, each with and without its ring")
 
     # 3. Magic: devices
     magic = _tool("magic")
@@ -126,20 +129,20 @@ def build(cell: str, netlist: str | Path | None = None, floorplan: str | Path | 
     if not rc.is_file():
         raise LayoutError(f"{rc}: Magic startup file of the kit not found")
     devdir.mkdir(parents=True, exist_ok=True)
-    for c in cells.values():
-        (devdir / f"{c['cell']}.gds").unlink(missing_ok=True)
+    for name, _, _ in drawn:
+        (devdir / f"{name}.gds").unlink(missing_ok=True)
     env = dict(os.environ, TIMFLIP_DEVICES=str(dev_list), TIMFLIP_DEVICE_DIR=str(devdir),
                PDK_ROOT=str(pdk_root), PDK=kit)
     mlog = work / f"{cell}.magic.log"
     t_magic = _run([magic, "-dnull", "-noconsole", "-rcfile", str(rc), str(ROOT / "layout" / "devices.tcl")],
                    mlog, env, "magic (layout/devices.tcl)")
     text = mlog.read_text(errors="replace")
-    if "DEVICES ERROR" in text or f"DEVICES OK {len(cells)}" not in text:
+    if "DEVICES ERROR" in text or f"DEVICES OK {len(drawn)}" not in text:
         raise LayoutError(f"magic (layout/devices.tcl) did not draw every device; log {mlog}: {_tail(mlog)}")
-    missing = [c["cell"] for c in cells.values() if not (devdir / f"{c['cell']}.gds").is_file()]
+    missing = [name for name, _, _ in drawn if not (devdir / f"{name}.gds").is_file()]
     if missing:
         raise LayoutError(f"magic wrote no GDS for {', '.join(missing)}; log {mlog}")
-    say(f"layout: 3/4 magic drew {len(cells)} devices into {_rel(devdir)} ({t_magic:.1f} s)")
+    say(f"layout: 3/4 magic drew {len(drawn)} device cells into {_rel(devdir)} ({t_magic:.1f} s)")
 
     # 4. klayout: place and route
     py = _klayout_python()
@@ -154,6 +157,8 @@ def build(cell: str, netlist: str | Path | None = None, floorplan: str | Path | 
     for line in klog.read_text().splitlines():
         if " um2" in line and "wrote" in line:
             summary["area_um2"] = float(line.split("=")[-1].split()[0])
+        if line.startswith("place_route: device boxes"):
+            summary["device_um2"] = float(line.split()[3])
     say(f"layout: 4/4 placed and routed {_rel(out)}: "
         f"{summary.get('area_um2', '?')} um2 ({t_pr:.1f} s)")
     return summary
