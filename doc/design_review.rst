@@ -174,11 +174,13 @@ or a check can be wrong or a budget is missed, and low when only cost or tidines
        flip, beside bias nodes at about 0.1 uA, and the extraction has no substrate model to see
        it.
      - medium
-     - Every device with a terminal on B sits in a second ring (HV n-tap to VRECT), bias devices
-       are moved away, and the guard-ring check covers every device on a pin that can leave the
-       rails.
-     - The floorplan's ring list and the guard-ring check. Open: the ring list comes with the
-       issue "Placement by function groups in two dimensions", the check is
+     - Built: every device with a terminal on B (XMN4, XMPD, XMPF) stands alone in a second ring
+       (HV n-tap to VRECT), and the placer refuses a floorplan that puts a device on a
+       ``solo_nets`` pin into a group or leaves it without a second ring. XMN4 sits in band 0
+       between cg's diode and the clamp, each in its own p-tap ring. The guard-ring check on the
+       layout is still to come.
+     - The floorplan's ring list, enforced by the placer (tests/test_place_route.py, a device on B
+       without a second ring and one put into a group both fail). Open: the layout check is
        ``brief:check:guard_ring``.
    * - D1
      - On the extracted cell the delay is 665 ns at tt and 875 ns at ss 125 C (3.7 V), because
@@ -188,9 +190,11 @@ or a check can be wrong or a budget is missed, and low when only cost or tidines
        first stage (MP3/MP4 at L 4 um) and the trigger's pull-down (MSF at L 2 um) run at twice the
        current; MN3/MN4 grew to W 7.5/6 um to keep the preset. The wiring targets of 10 and 7 fF
        and the sizer's 3-sigma margin come with the issues on placement and on the sizer.
-     - Rows ``delay`` and ``delay_mc`` on both diodes (open until adiode_p exists), and o1 and st
-       printed by the cmp bench. Partly shown: o1 and st carry 22.3 and 13.1 fF of extracted
-       wiring (``signoff extract`` of run C's layout), over their targets. ``delay_n_ns`` is
+     - Rows ``delay`` and ``delay_mc`` on both diodes (open until adiode_p exists), and o1's and
+       st's extracted wiring (``timflip.netcap``). Partly shown: placed in function groups, o1 and
+       st carry 17.99 and 12.56 fF (22.43 and 13.19 fF before), still over their targets
+       (``miss:adiode_n_wiring``); ``delay_n_ns`` is 293 ns at tt and 390 ns at ss 125 C, 3.7 V
+       (sign-off run H of the working tree on 2026-12-21). Before that, ``delay_n_ns`` was
        300 ns at tt 3.7 V and 168 to 394 ns over the corners at 3.7 and 5.0 V (worst ss 125 C,
        3.7 V), and 272 to 334 ns over 30 samples at tt 3.7 V (sigma 5.5 %), all under 500 ns
        (sign-off run C of the working tree on 2026-12-21).
@@ -224,10 +228,12 @@ or a check can be wrong or a budget is missed, and low when only cost or tidines
      - Device boxes fill 8.9 % of adiode_n's area and the routing channel 39 %, and 24 nets run
        over 200 um (nd 611 um, 112 fF).
      - high
-     - Function groups with shared rings in rows in two dimensions, met3 across rows, tops
-       assembled from sub-cells, and adiode_n at most 10,000 um2.
-     - ``CELL.area_um2`` in the sign-off report and the ``area`` row on flip_rect. Open, taken by
-       the issue "Placement by function groups in two dimensions".
+     - Built: function groups with one shared tap ring each, bands of two rows stacked in two
+       dimensions and sharing rails, met3 crossings between bands, ports pinned on met3 at the
+       cell's edges, and other cells' layouts placed as items (the layout guide, doc/layout.md).
+     - ``CELL.area_um2`` in the sign-off report and the ``area`` row on flip_rect. Shown: adiode_n
+       9,613 um2 (device boxes 16.2 %) and flip_ctrl 6,344 um2, drc, lvs and pex clean (sign-off
+       run H of the working tree on 2026-12-21). Open: the ``area`` row waits for flip_rect.
    * - D5
      - At tt and 3.7 V the delivery released 73 ns after turn-on at Gear with reltol 1e-3 and
        57 us after it at the defaults, against a minimum on-time of 224 to 505 us, yet
@@ -348,6 +354,8 @@ or a check can be wrong or a budget is missed, and low when only cost or tidines
      - medium
      - The table sums to 4,800, lean cells and the damper are required for 25 CPU-s a run, and
        the area targets sum to 40,000 um2 with MIM only where no met3 crosses.
-     - Measured cost per run, the whole CI on 2 cores, and the ``area`` row. Open, taken by the
-       issues "Pin-B damper, and the cmp bench driven through the transducer" (cost) and
-       "Placement by function groups in two dimensions" (area).
+     - Measured cost per run, the whole CI on 2 cores, and the ``area`` row. Partly shown:
+       adiode_n (9,613 um2) and flip_ctrl's delivery rule (6,344 um2) are within their targets of
+       10,000 and 8,000 um2 (sign-off run H of the working tree on 2026-12-21). Open: the damper
+       stands alone in 2,715 um2 until flip_rect's assembly puts its MIM over other devices
+       (``miss:damper_area``), and the cost rows (``miss:budget_cmp``).

@@ -22,7 +22,7 @@ import klayout.db as db
 # sky130 layers (GDS layer, datatype)
 LI, MCON, M1, VIA1, M2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)
 VIA2, M3 = (69, 44), (70, 20)
-M2_LABEL, M2_PIN, M3_LABEL, M3_PIN = (69, 5), (69, 16), (70, 5), (70, 16)
+M3_LABEL, M3_PIN = (70, 5), (70, 16)
 DIFF, POLY = (65, 20), (66, 20)
 TAP, NSDM, PSDM, LICON, NWELL, HVI, HVNTM = (65, 44), (93, 44), (94, 20), (66, 44), (64, 20), (75, 20), (125, 20)
 

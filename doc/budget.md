@@ -19,6 +19,13 @@ bias (65 devices), the damper, and the cmp bench driven through the transducer w
 Gear, reltol 1e-4, trtol 1, chgtol 1e-15 and vntol 1e-7. Runs D and E of that day came before the
 last changes to the bench's tolerances and its reading of the flip's end.
 
+Sign-off run H is `signoff run signoff/rectifier.toml -j 6 --out build/l19/runH` of the working tree
+committed as 661d330 on 2026-12-21: adiode_n and flip_ctrl placed in function groups and two bands
+each (the layout guide, doc/layout.md), benches as in run F. It took 2,298 CPU-s in 6 min 31 s of
+wall time on 8 cores. The damper's pins moved to met3 during the run, after its drc, lvs and pex;
+`signoff run signoff/rectifier.toml --only drc,lvs,pex --out build/l19/so4` passed them on the new
+pins.
+
 ## Budget lines
 
 | item | runs (5 corners) | CPU-s a run (target) | CPU-s |
@@ -35,9 +42,9 @@ last changes to the bench's tolerances and its reading of the flip's end.
 
 | cell | target area (um2) | devices | area (um2) | run |
 |---|---|---|---|---|
-| adiode_n | 10,000 | 65 | 16,134 | sign-off run F |
-| flip_ctrl (with the guard, power-on detector and start-up path) | 8,000 | 82 (delivery rule only) | 7,718 | sign-off run F |
-| damper | 1,000 for the resistor, the MIM over other devices | 2 | 2,715 standing alone | sign-off run F |
+| adiode_n | 10,000 | 65 | 9,613 (16,134 in run F) | sign-off run H |
+| flip_ctrl (with the guard, power-on detector and start-up path) | 8,000 | 82 (delivery rule only) | 6,344 (7,718 in run F) | sign-off run H |
+| damper | 1,000 for the resistor, the MIM over other devices | 2 | 2,715 standing alone | sign-off run H |
 | flip_rect | 40,000 (specification 50,000) | not built | | |
 
 ## cmp bench with the transducer and the flip part
