@@ -635,6 +635,8 @@ def load_floorplan(path: Path, devices: list[dict]) -> dict:
     for g, members in dict(fp.get("groups", {})).items():
         if g in names:
             raise LayoutFault(f"{path}: group {g} has the name of an instance")
+        if not isinstance(members, list) or not all(isinstance(n, str) for n in members):
+            raise LayoutFault(f"{path}: group {g}: expected a list of instance names")
         if not members:
             raise LayoutFault(f"{path}: group {g} is empty")
         for n in members:
@@ -887,9 +889,12 @@ class Band:
             del span[net]
         self.straight = straight
         routed = [n for n in nets if n in span]
+        # a track at least 2 um long, kept within the band's items
         for net in routed:
             a, b = span[net]
-            span[net] = [a, max(b, a + 2000)]
+            if b - a < 2000:
+                b = min(a + 2000, max(b, self.x_hi))
+                span[net] = [min(a, b - 2000), b]
         wide_seg: dict[str, list[int]] = {}
         for net, a, b, side, _ in self.stubs:
             if net in fp["wide"] and b - a > COL_MIN:

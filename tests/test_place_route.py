@@ -50,6 +50,7 @@ def devices(small):
     ('above = ["XM1", "XM99"]\nbelow = ["*"]\n', "instance XM99 is not in the netlist, nor a group"),
     ('[groups]\ng = ["XM1", "XM77"]\n[[band]]\nabove = ["g"]\nbelow = ["*"]\n',
      "group g: instance XM77 is not in the netlist"),
+    ('[groups]\ng = "XM1"\n[[band]]\nabove = ["g"]\nbelow = ["*"]\n', "group g: expected a list of instance names"),
     ('[groups]\ng = ["XM1"]\nh = ["XM1", "XM2"]\n[[band]]\nabove = ["g", "h"]\nbelow = ["*"]\n',
      "instance XM1 stands in groups g and h"),
     ('[groups]\ng = ["XM1", "XM2"]\n[[band]]\nabove = ["g", "XM5"]\nbelow = ["g", "*"]\n',
@@ -121,23 +122,34 @@ def test_group_ring_encloses_every_device(small, name):
     assert close.is_empty(), f"{close.count()} diffusion edges under {pr.TAP_DIFF_SP} nm from the tap"
 
 
-def test_two_groups_in_a_row_are_as_long_as_their_sum(small, tmp_path):
-    fp = pr.load_floorplan(plan(tmp_path, '[groups]\na = ["XM1", "XM2"]\nb = ["XM5", "XM7"]\n[[band]]\n'
-                                           'above = ["a", "b"]\nbelow = ["*"]\n'), devices(small))
+def test_two_groups_in_a_row_against_a_hand_sum(tmp_path):
+    """Two inverters as a PMOS and an NMOS group side by side in one row: the cell is exactly
+    as wide as both groups and the gap between them, so its area is that width times its height."""
+    plan_text = ('[groups]\np = ["XP1", "XP2"]\nn = ["XN1", "XN2"]\n[[band]]\n'
+                 'rails = { above = "VRECT" }\nabove = ["p", "n"]\n')
+    out = tmp_path / "twoinv.gds"
+    summary = build_layout("twoinv", netlist=CASES / "twoinv.spice", floorplan=plan(tmp_path, plan_text),
+                           out=out, work=tmp_path, say=print)
+    cell_json = tmp_path / "twoinv.json"
+    devs = __import__("json").loads(cell_json.read_text())["devices"]
+    fp = pr.load_floorplan(tmp_path / "plan.toml", devs)
     layout = db.Layout()
     geoms, geoms_ng = {}, {}
-    for d in devices(small):
+    for d in devs:
         cname = d["cell"]["cell"]
         if cname not in geoms:
-            geoms[cname] = pr.read_device(layout, small["devices"], cname)
-            geoms_ng[cname] = pr.read_device(layout, small["devices"], f"{cname}_ng", geoms[cname].ring)
-    items = pr.make_items(fp, fp["bands"][0], devices(small), geoms, geoms_ng, layout)
-    band = pr.Band(0, fp["bands"][0], items, fp)
-    band.place_x()
-    wa = items["a"].x1 - items["a"].x0
-    wb = items["b"].x1 - items["b"].x0
-    print(f"group a {wa} nm, group b {wb} nm, gap {fp['gap']} nm, row {band.row_len['above']} nm")
-    assert band.row_len["above"] == wa + fp["gap"] + wb
+            geoms[cname] = pr.read_device(layout, tmp_path / "devices" / "twoinv", cname)
+            geoms_ng[cname] = pr.read_device(layout, tmp_path / "devices" / "twoinv", f"{cname}_ng",
+                                             geoms[cname].ring)
+    items = pr.make_items(fp, fp["bands"][0], devs, geoms, geoms_ng, layout)
+    wp = items["p"].x1 - items["p"].x0
+    wn = items["n"].x1 - items["n"].x0
+    hand = wp + fp["gap"] + wn
+    width = round(summary["width_um"] * 1000)
+    print(f"p {wp} nm + gap {fp['gap']} nm + n {wn} nm = {hand} nm by hand; cell {width} nm wide, "
+          f"{summary['area_um2']:.1f} um2")
+    assert width == hand
+    assert summary["area_um2"] == pytest.approx(hand * summary["height_um"] / 1000, abs=0.5)
 
 
 def test_group_width_against_a_hand_sum(small, tmp_path):

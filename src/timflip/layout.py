@@ -157,6 +157,8 @@ def build(cell: str, netlist: str | Path | None = None, floorplan: str | Path | 
     for line in klog.read_text().splitlines():
         if " um2" in line and "wrote" in line:
             summary["area_um2"] = float(line.split("=")[-1].split()[0])
+            size = line.split(": ")[-1].split(" um =")[0].split(" x ")
+            summary["width_um"], summary["height_um"] = float(size[0]), float(size[1])
         if line.startswith("place_route: device boxes"):
             summary["device_um2"] = float(line.split()[3])
     say(f"layout: 4/4 placed and routed {_rel(out)}: "

@@ -92,7 +92,7 @@ committed as 661d330, 2026-12-21) gives these areas. The device boxes are the dr
 |---|---|---|---|---|---|
 | adiode_n | 65 | 11 | 2 | 9,613 | 16.2 % |
 | flip_ctrl | 82 | 4 | 2 | 6,344 | 11.3 % |
-| damper | 2 | own script | | 2,715 | |
+| damper | 2 | own script | | 2,715 | 80.9 % (four MIM units and the resistor) |
 
 adiode_n's band 0 holds the analog part. The PMOS mirror and the Schmitt trigger's PMOS stand
 above the channel. The NMOS mirror, cg's diode, the input device XMN4 (alone, in its second ring),
