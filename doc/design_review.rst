@@ -194,7 +194,7 @@ or a check can be wrong or a budget is missed, and low when only cost or tidines
        st's extracted wiring (``timflip.netcap``). Partly shown: placed in function groups, o1 and
        st carry 17.99 and 12.56 fF (22.43 and 13.19 fF before), still over their targets
        (``miss:adiode_n_wiring``); ``delay_n_ns`` is 293 ns at tt and 390 ns at ss 125 C, 3.7 V
-       (sign-off run H of the working tree on 2026-12-21). Before that, ``delay_n_ns`` was
+       (sign-off runs H and I of the working tree on 2026-12-21). Before that, ``delay_n_ns`` was
        300 ns at tt 3.7 V and 168 to 394 ns over the corners at 3.7 and 5.0 V (worst ss 125 C,
        3.7 V), and 272 to 334 ns over 30 samples at tt 3.7 V (sigma 5.5 %), all under 500 ns
        (sign-off run C of the working tree on 2026-12-21).
@@ -232,8 +232,9 @@ or a check can be wrong or a budget is missed, and low when only cost or tidines
        dimensions and sharing rails, met3 crossings between bands, ports pinned on met3 at the
        cell's edges, and other cells' layouts placed as items (the layout guide, doc/layout.md).
      - ``CELL.area_um2`` in the sign-off report and the ``area`` row on flip_rect. Shown: adiode_n
-       9,613 um2 (device boxes 16.2 %) and flip_ctrl 6,344 um2, drc, lvs and pex clean (sign-off
-       run H of the working tree on 2026-12-21). Open: the ``area`` row waits for flip_rect.
+       9,613 um2 (device boxes 16.2 %) and flip_ctrl 7,733 um2 with its 90 devices, drc, lvs and
+       pex clean (sign-off run I of the working tree on 2026-12-21). Open: the ``area`` row waits
+       for flip_rect.
    * - D5
      - At tt and 3.7 V the delivery released 73 ns after turn-on at Gear with reltol 1e-3 and
        57 us after it at the defaults, against a minimum on-time of 224 to 505 us, yet
@@ -248,7 +249,9 @@ or a check can be wrong or a budget is missed, and low when only cost or tidines
        8.2 us (sign-off run C of the working tree on 2026-12-21). Not shown: the bench does not agree within 2 % at Gear with reltol 1e-3,
        where the delivery counts 2 to 5 edges and the delays move by up to 9 %, because
        flip_ctrl's latches change state within one long time step; with chgtol 1e-15 at the
-       sign-off tolerances every run holds (``miss:flip_ctrl_latch_numerics``).
+       sign-off tolerances every run holds (``miss:flip_ctrl_latch_numerics``). flip_ctrl now
+       holds about 47 fF on one node of each latch in either state, after a 3.8 fF change on B
+       made three samples fail; the looser settings still fail (convergence run I).
    * - D6
      - The delivery part draws an ideal half-sine from B with 2 pF, so the release ring behind C1
        (42 to 84 mV at 5.7 MHz) never reaches the edge count.
@@ -355,7 +358,7 @@ or a check can be wrong or a budget is missed, and low when only cost or tidines
      - The table sums to 4,800, lean cells and the damper are required for 25 CPU-s a run, and
        the area targets sum to 40,000 um2 with MIM only where no met3 crosses.
      - Measured cost per run, the whole CI on 2 cores, and the ``area`` row. Partly shown:
-       adiode_n (9,613 um2) and flip_ctrl's delivery rule (6,344 um2) are within their targets of
-       10,000 and 8,000 um2 (sign-off run H of the working tree on 2026-12-21). Open: the damper
+       adiode_n (9,613 um2) and flip_ctrl's delivery rule (7,733 um2) are within their targets of
+       10,000 and 8,000 um2 (sign-off run I of the working tree on 2026-12-21). Open: the damper
        stands alone in 2,715 um2 until flip_rect's assembly puts its MIM over other devices
        (``miss:damper_area``), and the cost rows (``miss:budget_cmp``).

@@ -1019,3 +1019,105 @@ C {opin.sym} -300 240 0 0 {name=p7 lab=HON_P}
 C {opin.sym} -300 280 0 0 {name=p8 lab=HOFF_P}
 C {iopin.sym} -300 320 0 0 {name=p9 lab=VRECT}
 C {iopin.sym} -300 360 0 0 {name=p10 lab=VSS}
+T {Hold capacitors on the latch nodes, about 47 fF each with the gate inverted (22 fF otherwise), so that a kick of a few fC cannot flip a latch: seen's are NMOS to VSS,
+done's PMOS to VRECT, so that one node of each latch holds 47 fF in either state.
+With tens of fC alone the solver accepted steps in which seen and done both flipped while ON was low (cmp bench, 3 of 30 samples).} 0 940 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 60 1040 0 0 {name=MHSN
+W=4
+L=4
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 80 1010 0 1 {name=lh0a sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 40 1040 0 0 {name=lh0b sig_type=std_logic lab=seen_n}
+C {lab_pin.sym} 80 1070 0 1 {name=lh0c sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 80 1040 0 1 {name=lh0d sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 1040 0 0 {name=MHSBN
+W=4
+L=4
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 340 1010 0 1 {name=lh1a sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 300 1040 0 0 {name=lh1b sig_type=std_logic lab=seenb_n}
+C {lab_pin.sym} 340 1070 0 1 {name=lh1c sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 340 1040 0 1 {name=lh1d sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 580 1040 0 0 {name=MHDN
+W=4
+L=4
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 600 1010 0 1 {name=lh2a sig_type=std_logic lab=VRECT}
+C {lab_pin.sym} 560 1040 0 0 {name=lh2b sig_type=std_logic lab=done_n}
+C {lab_pin.sym} 600 1070 0 1 {name=lh2c sig_type=std_logic lab=VRECT}
+C {lab_pin.sym} 600 1040 0 1 {name=lh2d sig_type=std_logic lab=VRECT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 1040 0 0 {name=MHDBN
+W=4
+L=4
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 860 1010 0 1 {name=lh3a sig_type=std_logic lab=VRECT}
+C {lab_pin.sym} 820 1040 0 0 {name=lh3b sig_type=std_logic lab=doneb_n}
+C {lab_pin.sym} 860 1070 0 1 {name=lh3c sig_type=std_logic lab=VRECT}
+C {lab_pin.sym} 860 1040 0 1 {name=lh3d sig_type=std_logic lab=VRECT}
+T {Hold capacitors on the latch nodes, about 47 fF each with the gate inverted (22 fF otherwise), so that a kick of a few fC cannot flip a latch: seen's are NMOS to VSS,
+done's PMOS to VRECT, so that one node of each latch holds 47 fF in either state.
+With tens of fC alone the solver accepted steps in which seen and done both flipped while ON was low (cmp bench, 3 of 30 samples).} 0 2340 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 60 2440 0 0 {name=MHSP
+W=4
+L=4
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 80 2410 0 1 {name=lh4a sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 40 2440 0 0 {name=lh4b sig_type=std_logic lab=seen_p}
+C {lab_pin.sym} 80 2470 0 1 {name=lh4c sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 80 2440 0 1 {name=lh4d sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 2440 0 0 {name=MHSBP
+W=4
+L=4
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 340 2410 0 1 {name=lh5a sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 300 2440 0 0 {name=lh5b sig_type=std_logic lab=seenb_p}
+C {lab_pin.sym} 340 2470 0 1 {name=lh5c sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 340 2440 0 1 {name=lh5d sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 580 2440 0 0 {name=MHDP
+W=4
+L=4
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 600 2410 0 1 {name=lh6a sig_type=std_logic lab=VRECT}
+C {lab_pin.sym} 560 2440 0 0 {name=lh6b sig_type=std_logic lab=done_p}
+C {lab_pin.sym} 600 2470 0 1 {name=lh6c sig_type=std_logic lab=VRECT}
+C {lab_pin.sym} 600 2440 0 1 {name=lh6d sig_type=std_logic lab=VRECT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 2440 0 0 {name=MHDBP
+W=4
+L=4
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 860 2410 0 1 {name=lh7a sig_type=std_logic lab=VRECT}
+C {lab_pin.sym} 820 2440 0 0 {name=lh7b sig_type=std_logic lab=doneb_p}
+C {lab_pin.sym} 860 2470 0 1 {name=lh7c sig_type=std_logic lab=VRECT}
+C {lab_pin.sym} 860 2440 0 1 {name=lh7d sig_type=std_logic lab=VRECT}

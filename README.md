@@ -14,7 +14,7 @@ tracked in doc/design_review.rst; measured costs of each run are in doc/budget.m
 | cell | what | state |
 |---|---|---|
 | adiode_n | ground-referred active diode (65 devices): common-gate comparator COM_N with a preset offset, starved Schmitt trigger, gates gd = EN.!HOFF.(s2 + HON) and gf = EN.FEN.(s2 + FON), drivers, NMOS pass device in two segments (delivery 0.61 um, flip 160 um at L 0.5 um, and the bias resistor's length, all set by the sizer); ON is the comparator's state; FEN also raises the bias (MRS shorts two of the three bias resistor segments) so that the comparator ends a flip near the current's zero | xschem schematic and symbol; layout built from source in function groups and two bands (9,613 um2), clean in signoff's drc, lvs and pex; cmp bench (benches/cmp.sp) with flip_ctrl and the damper on the extracted netlists at five corners and 30 mismatch samples: trip points, delays, iq, a VRECT-step part, a delivery driven through the transducer with the ring after the release, and an N to P flip with FON; own rows on edges, release current, release point, time from turn-on to release, turn-ons by a VRECT step, the ring's settling, the lowest B at the flip's start and the flip's end (signoff/rectifier.toml; doc/design_review.rst C1 to C4, D2, D5, D6, E2) |
-| flip_ctrl | control, first part (82 devices): the delivery rule for both diodes. Per diode an arming input ARM and the comparator's state ON in, hold on (HON) and hold off (HOFF) out: the first turn-on is latched and held for a minimum on-time of 2.4 to 8.2 us at 3.7 and 5.0 V, the first release after it is latched and held until ARM falls | xschem schematic and symbol; layout built from source in function groups and two bands (6,344 um2), clean in drc, lvs and pex; fctrl bench (benches/fctrl.sp): the hold outputs against a table of input sequences and the minimum on-time, at five corners and VRECT 1.7, 3.7 and 5.0 V |
+| flip_ctrl | control, first part (90 devices): the delivery rule for both diodes. Per diode an arming input ARM and the comparator's state ON in, hold on (HON) and hold off (HOFF) out: the first turn-on is latched and held for a minimum on-time of 2.4 to 8.2 us at 3.7 and 5.0 V, the first release after it is latched and held until ARM falls; each latch holds about 47 fF on one of its nodes in either state (MOS hold capacitors), so that a kick of a few fC cannot flip it | xschem schematic and symbol; layout built from source in function groups and two bands (7,733 um2), clean in drc, lvs and pex; fctrl bench (benches/fctrl.sp): the hold outputs against a table of input sequences and the minimum on-time, at five corners and VRECT 1.7, 3.7 and 5.0 V |
 | damper | pin-B damper (2 devices): 14 kOhm of res_xhigh_po_0p69 (L 4.44 um) in series with 4 pF of cap_mim_m3_1 (4 units of 22.2 x 22.2 um, top plate on the inner node, met3 bottom plate on VSS) from B to VSS. By hand, a 6 uA release moves B by 52 mV at most and B stays within 1 mV after 0.47 us, against 84 mV and 691 us for L and C_pin alone. R is the kit's high-resistance poly because 5 V devices held on leave a dead band at mid-rail when VRECT is low: a transmission gate of them (W 1 L 10) is 5.8 MOhm at B = 0.68 V and 318 MOhm at 0.85 V with VRECT 1.7 V at tt (design review E4) | xschem schematic and symbol; layout drawn by its own Magic script, layout/damper.tcl (2,715 um2, of which the resistor's strip is about 270 um2), clean in drc, lvs and pex; extracted 14.0 kOhm and 4.19 pF at tt; hand figures equal to ngspice on ideal elements within 0.001 % (tests/test_damper.py) |
 
 | source model | spec/reference.toml (the reference case, each value once, with its unit), timflip.spec (reads and checks it), timflip.source (the transducer subcircuit `transducer A B VSS` that every bench includes, written to build/source/transducer.spice by `make source`, and a copy `transducer_n` whose sine starts into the negative half cycle for the cmp bench's delivery part) | open-circuit amplitude 2.227 V in ngspice against 2.228 V by hand (tests/test_source.py) |

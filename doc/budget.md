@@ -26,6 +26,11 @@ wall time on 8 cores. The damper's pins moved to met3 during the run, after its 
 `signoff run signoff/rectifier.toml --only drc,lvs,pex --out build/l19/so4` passed them on the new
 pins.
 
+Sign-off run I is `signoff run signoff/rectifier.toml -j 7 --out build/l19/runI` of the working tree
+on 2026-12-21 whose cells and benches the commit of flip_ctrl's hold capacitors holds: adiode_n as in
+run H, the damper's pins on met3, and flip_ctrl with about 47 fF on one node of each latch in either
+state (90 devices). It took 2,682 CPU-s in 6 min 37 s of wall time on 8 cores.
+
 ## Budget lines
 
 | item | runs (5 corners) | CPU-s a run (target) | CPU-s |
@@ -42,9 +47,9 @@ pins.
 
 | cell | target area (um2) | devices | area (um2) | run |
 |---|---|---|---|---|
-| adiode_n | 10,000 | 65 | 9,613 (16,134 in run F) | sign-off run H |
-| flip_ctrl (with the guard, power-on detector and start-up path) | 8,000 | 82 (delivery rule only) | 6,344 (7,718 in run F) | sign-off run H |
-| damper | 1,000 for the resistor, the MIM over other devices | 2 | 2,715 standing alone | sign-off run H |
+| adiode_n | 10,000 | 65 | 9,613 (16,134 in run F) | sign-off run I |
+| flip_ctrl (with the guard, power-on detector and start-up path) | 8,000 | 90 (delivery rule only) | 7,733 (7,718 with 82 devices in run F) | sign-off run I |
+| damper | 1,000 for the resistor, the MIM over other devices | 2 | 2,715 standing alone | sign-off run I |
 | flip_rect | 40,000 (specification 50,000) | not built | | |
 
 ## cmp bench with the transducer and the flip part
@@ -71,6 +76,16 @@ present setting holds the bench's own checks at every point, so it stays:
 | Gear, reltol 1e-4, trtol 1, chgtol 1e-15, vntol 1e-7 (present) | 307.7 | reference |
 | Gear, reltol 1e-3 | 139.6 | tt: the diode never released; ff 125 C: 2 gate edges at 5.0 V, release current 1,140 % off at 3.7 V |
 | ngspice defaults | 105.7 | every point failed a check of the bench (release current undecided, or never released) |
+
+Convergence run I is the same command with `--jobs 7 --out build/l19/converge_i` on sign-off run I's
+extracted cells, with flip_ctrl's hold capacitors (2026-12-21, 1,396 CPU-s in 11 min 21 s). The
+present setting is again the only one within 2 % at every point:
+
+| setting | CPU-s, 4 points | state |
+|---|---|---|
+| present | 399.2 | reference |
+| Gear, reltol 1e-3 | 186.7 | tt 3.7 V and ff 125 C 5.0 V: release current undecided; tt 5.0 V: the diode never turned on; ff 125 C 3.7 V: flip_end_n_ns off by 7,310 % |
+| ngspice defaults | 810.0 | tt 3.7 V (620 CPU-s) and ff 125 C 5.0 V: release current undecided; tt 5.0 V: 2 gate edges; ff 125 C 3.7 V: i_rel_n_ua off by 4,380 % |
 
 The ring figures come from the post script, so a convergence run does not compare them.
 

@@ -84,14 +84,14 @@ without a second ring, or a second ring whose net the cell lacks.
 
 ## The cells as built
 
-Sign-off run H (`signoff run signoff/rectifier.toml -j 6 --out build/l19/runH` of the working tree
-committed as 661d330, 2026-12-21) gives these areas. The device boxes are the drawn device cells
+Sign-off run I (`signoff run signoff/rectifier.toml -j 7 --out build/l19/runI`, 2026-12-21, the
+working tree committed with this guide) gives these areas. The device boxes are the drawn device cells
 (a grouped device without its ring, a device alone with its ring), from the placer's log.
 
 | cell | devices | groups | bands | area (um2) | device boxes |
 |---|---|---|---|---|---|
 | adiode_n | 65 | 11 | 2 | 9,613 | 16.2 % |
-| flip_ctrl | 82 | 4 | 2 | 6,344 | 11.3 % |
+| flip_ctrl | 90 | 4 | 2 | 7,733 | 11.7 % |
 | damper | 2 | own script | | 2,715 | 80.9 % (four MIM units and the resistor) |
 
 adiode_n's band 0 holds the analog part. The PMOS mirror and the Schmitt trigger's PMOS stand
@@ -99,10 +99,12 @@ above the channel. The NMOS mirror, cg's diode, the input device XMN4 (alone, in
 the clamp and the trigger's NMOS stand below. XMP4 and XMN4 are mirrored so that their o1 drains
 face the trigger. Band 1 holds the gate logic (NMOS over PMOS), the drivers next to the pass
 device's segments, cg's capacitor, the enable's PMOS and the bias resistor chain. flip_ctrl has
-one band for each half, its PMOS and NMOS logic in one group each and the timer capacitor alone.
+one band for each half, its PMOS and NMOS logic in one group each (the latches' hold capacitors
+among them) and the timer capacitor alone.
 
 The comparator's slow nodes carry this extracted wiring (`signoff extract signoff/rectifier.toml
-adiode_n`, then `python3 -m timflip.netcap build/extracted/adiode_n.spice o1 st`, run H's layout):
+adiode_n`, then `python3 -m timflip.netcap build/extracted/adiode_n.spice o1 st`, on run I's layout,
+which is also run H's):
 
 | net | wiring (fF) | target (fF) | largest neighbours (fF) |
 |---|---|---|---|
