@@ -268,6 +268,17 @@ class Wired(Item):
             for c in via_array(x0, y0, x1, y1):
                 self.shapes.append((VIA1, c))
 
+        def bar_below(these, what):
+            """Extend these strips down to a met1 bar between the fingers and the ring: its y0, y1."""
+            y1 = g.sy0 - 140
+            y0 = r.y0 + RING_W + M1_ENC_MCON + 140
+            if y1 - y0 < 140:
+                raise LayoutFault(f"{self.name}: no room for the {what} bar below the fingers")
+            for s in these:
+                cx = (s.x0 + s.x1) // 2
+                add(M1, cx - STRIP_W // 2, y1, cx + STRIP_W // 2, s.y0)
+            return y0, y1
+
         # widen every contact strip on met1 so that a via1 sits on it
         for s in strips:
             cx = (s.x0 + s.x1) // 2
@@ -303,13 +314,7 @@ class Wired(Item):
         else:
             yc = (g.sy0 + g.sy1) // 2
             d_y0, d_y1 = yc - VIA_PAD // 2, yc + VIA_PAD // 2
-            bar_y1 = g.sy0 - 140
-            bar_y0 = r.y0 + RING_W + M1_ENC_MCON + 140
-            if bar_y1 - bar_y0 < 140:
-                raise LayoutFault(f"{self.name}: no room for the source bar below the fingers")
-            for s in s_strips:
-                cx = (s.x0 + s.x1) // 2
-                add(M1, cx - STRIP_W // 2, bar_y1, cx + STRIP_W // 2, s.y0)
+            bar_y0, bar_y1 = bar_below(s_strips, "source")
             bx0 = min(s_strips[0].x0, scol[0])
             bx1 = max(s_strips[-1].x1 + (STRIP_W - s_strips[-1].w) // 2, scol[1])
             add(M1, bx0, bar_y0, bx1, bar_y1)                  # source bar (met1)
@@ -321,13 +326,7 @@ class Wired(Item):
         # drain of a quiet net: each drain strip down to a met1 bar below the fingers and a met1
         # column, so that no met2 plate runs over the gates beside the source plate
         if split and bar_drain:
-            bar_y1 = g.sy0 - 140
-            bar_y0 = r.y0 + RING_W + M1_ENC_MCON + 140
-            if bar_y1 - bar_y0 < 140:
-                raise LayoutFault(f"{self.name}: no room for the drain bar below the fingers")
-            for s in d_strips:
-                cx = (s.x0 + s.x1) // 2
-                add(M1, cx - STRIP_W // 2, bar_y1, cx + STRIP_W // 2, s.y0)
+            bar_y0, bar_y1 = bar_below(d_strips, "drain")
             add(M1, dcol[0], bar_y0, d_strips[-1].x1 + (STRIP_W - d_strips[-1].w) // 2, bar_y1)
             add(M1, dcol[0], self.y_exit, dcol[1], bar_y0)
             self.exits.append((d_net, dcol[0], dcol[1]))
