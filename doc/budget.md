@@ -201,6 +201,8 @@ tolerances, against 25 CPU-s for a three-cycle flip_rect run.
 | of which `signoff run`'s spec check | 680 s | | same run |
 | `bash .ci/run` whole, with the damper, the cmp bench through the transducer and its flip part (315 tests, 149 s) | 1,283 s (21.4 min) | 2,375 | clean clone of commit 9f93aa6 in /tmp/ci18b.ssOl, empty HOME, 2 cores (`taskset -c 0,1`); exit 0, SIGNOFF OPEN |
 | of which `signoff run`'s spec check | 1,076 s | | same run |
+| `bash .ci/run` whole, with the placement in function groups and flip_ctrl's hold capacitors (365 tests, 166 s) | 1,454 s (24.2 min) | 2,716 | clean clone of commit 33aa16f in /tmp/ci19c.IoPu, empty HOME, 2 cores (`taskset -c 2,3`), while the CI of 111cdd0 ran on two other cores; exit 0, SIGNOFF OPEN |
+| of which `signoff run`'s spec check | 1,232 s | | same run |
 
 The model study is not part of CI.
 
