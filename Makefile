@@ -48,7 +48,7 @@ signoff: source netlists layouts
 	signoff run signoff/rectifier.toml
 
 # gm/ID tables: one ngspice process and one model load a corner, the corners JOBS at once
-JOBS ?= $(shell nproc)
+JOBS ?= 4  # not nproc: a shared machine keeps cores for other work
 tables:
 	$(PYTHON) -m timflip.gmid --kit $(KIT) --jobs $(JOBS)
 

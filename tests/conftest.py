@@ -1,7 +1,6 @@
 """What several test files share: the gm/ID tables, built once for the session into a temporary
 folder (five corners, one ngspice process each, about 10 CPU-s a corner)."""
 
-import os
 from pathlib import Path
 
 import pytest
@@ -15,6 +14,6 @@ LIMITS = ROOT / "signoff" / "rectifier.limits.toml"
 @pytest.fixture(scope="session")
 def tables(tmp_path_factory):
     out = tmp_path_factory.mktemp("tables")
-    metas = gmid.build(None, "sky130A", out, len(os.sched_getaffinity(0)), LIMITS, "pytest")
+    metas = gmid.build(None, "sky130A", out, gmid.default_jobs(len(gmid.corners(LIMITS))), LIMITS, "pytest")
     assert sorted(m["corner"] for m in metas) == sorted(c.name for c in gmid.corners(LIMITS))
     return out

@@ -192,3 +192,16 @@ def test_curve_matches_lookup(tables):
     assert idw[k] == pytest.approx(gmid.lookup("nfet", "tt", "id_w", L=0.75, VDS=1.0, VGS=3.7, tables=tables), rel=1e-9)
     with pytest.raises(gmid.GmidError, match="give VDS"):
         gmid.curve("nfet", "tt", "id_w", L=0.75, tables=tables)
+
+
+def test_default_jobs_bounded(monkeypatch):
+    """timflip tables without --jobs runs min(corners, 4, cores) corners at once."""
+    jobs = {}
+    monkeypatch.setattr(gmid, "build", lambda names, kit, out, n, limits, command: jobs.setdefault(names and len(names), n))
+    assert gmid.main(["--limits", str(LIMITS)]) == 0
+    assert gmid.main(["--limits", str(LIMITS), "--corners", "tt"]) == 0
+    cores = len(os.sched_getaffinity(0))
+    print(f"default jobs: {jobs[None]} for {len(CORNERS)} corners on {cores} cores, {jobs[1]} for one corner")
+    assert jobs[None] == min(len(CORNERS), 4, cores) and jobs[None] <= 4
+    assert jobs[1] == 1
+    assert gmid.default_jobs(100) <= 4

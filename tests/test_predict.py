@@ -1,5 +1,8 @@
 """`timflip predict`: both models' predictions with units; bad input gives one line and exit 1."""
 
+import argparse
+import importlib
+import math
 import re
 import subprocess
 import sys
@@ -7,6 +10,8 @@ from pathlib import Path
 
 import pytest
 
+from timflip import cli
+from timflip import equations as eq
 from timflip.predict import predict, si
 from timflip.spec import load
 
@@ -73,3 +78,86 @@ def test_needs_exactly_one_of_eta_and_loop():
                                           (1e6, "Ohm", "1 MOhm"), (2e-12, "F", "2 pF")])
 def test_si(x, unit, text):
     assert si(x, unit) == text
+
+
+# ---- one chosen load --------------------------------------------------------------------------
+
+def test_load_against_hand():
+    # charge balance at eta_F 0.65: G = 2 fp Cp (1 - eta_F) + 1/Rp = 3.5e-6 + 1e-6 = 4.5e-6 S;
+    # P(V) = (2 Ip/pi) V - G V^2 = V^2/R gives V = (2 Ip/pi) / (G + 1/R)
+    # = 44.563e-6 / (4.5e-6 + 8.3333e-6) = 3.4725 V at 120 kOhm, and P = V^2/R = 100.49 uW
+    v_hand = (2 * 70e-6 / math.pi) / (4.5e-6 + 1 / 120e3)
+    p_hand = v_hand ** 2 / 120e3
+    for load_text in ("120 kOhm", "120e3"):
+        print(f"--load {load_text}: charge balance against {v_hand:.4f} V, {p_hand * 1e6:.2f} uW")
+        proc = run(REFERENCE, "--eta-f", "0.65", "--load", load_text)
+        assert proc.returncode == 0, proc.stderr
+        out = proc.stdout
+        assert "at the load 120 kOhm (inside the load range 50 kOhm to 200 kOhm)" in out
+        mt = re.search(r"charge balance, with Rp\s+VRECT ([\d.]+) V, power into the load VRECT\^2/R ([\d.]+) uW", out)
+        assert mt, out
+        assert float(mt.group(1)) == pytest.approx(v_hand, rel=1e-3)
+        assert float(mt.group(2)) * 1e-6 == pytest.approx(p_hand, rel=1e-3)
+        assert re.search(r"ideal full bridge, with Rp\s+VRECT [\d.]+ V, power into the load", out)
+        assert re.search(r"eq\. \(2\).*gives the optimum only", out)
+
+
+def test_load_figures_match_the_equations():
+    print("predict() at 120 kOhm against cb_vrect_at_load and fb_vrect_at_load")
+    s = load(REFERENCE)
+    fig = predict(s, 0.65, 120e3)
+    for key, v in (("cb", eq.cb_vrect_at_load(120e3, s.ip, s.fp, s.cp, s.rp, 0.65)),
+                   ("fb", eq.fb_vrect_at_load(120e3, s.ip, s.fp, s.cp, s.rp))):
+        assert fig[f"{key}_v_at_load_v"] == pytest.approx(v, rel=1e-12)
+        assert fig[f"{key}_p_at_load_w"] == pytest.approx(v * v / 120e3, rel=1e-12)
+
+
+def test_load_outside_the_range_is_said():
+    print("--load 300 kOhm lies outside 50 to 200 kOhm and is still predicted")
+    proc = run(REFERENCE, "--eta-f", "0.65", "--load", "300 kOhm")
+    assert proc.returncode == 0, proc.stderr
+    assert "at the load 300 kOhm (outside the load range" in proc.stdout
+
+
+@pytest.mark.parametrize("text", ["12o kOhm", "120 kV", "-5", "0 Ohm", "nan", "kOhm"])
+def test_bad_load_one_line(text):
+    print(f"--load {text!r} fails with one line and exit 1")
+    proc = run(REFERENCE, "--eta-f", "0.65", "--load", text)
+    assert proc.returncode == 1 and proc.stdout == ""
+    assert len(proc.stderr.strip().splitlines()) == 1 and "--load" in proc.stderr, proc.stderr
+
+
+def test_implausible_spec_one_line():
+    print("a spec with Rp written 1 mOhm fails with one line and the hint, not a prediction")
+    proc = run(CASES / "rp_milli.toml", "--eta-f", "0.65")
+    assert proc.returncode == 1 and proc.stdout == ""
+    assert len(proc.stderr.strip().splitlines()) == 1
+    assert "did you mean M (mega) rather than m (milli)?" in proc.stderr
+
+
+# ---- help of every command --------------------------------------------------------------------
+
+@pytest.mark.parametrize("module", ["predict", "sizer", "gmid", "source", "schematic", "layout", "cmpchar",
+                                    "converge", "netcap", "spec"])
+def test_every_option_has_help(module, monkeypatch):
+    print(f"timflip.{module}: every argument has help text")
+    parsers, missing = [], []
+
+    def grab(parser, *args, **kwargs):
+        parsers.append(parser.prog)
+        missing.extend(a.dest for a in parser._actions if not a.help)
+        raise SystemExit(0)
+
+    monkeypatch.setattr(argparse.ArgumentParser, "parse_args", grab)
+    with pytest.raises(SystemExit):
+        importlib.import_module(f"timflip.{module}").main([])
+    assert parsers and missing == [], missing
+
+
+def test_cli_usage_lists_the_commands():
+    print("timflip -h lists every command, one line each")
+    proc = subprocess.run([sys.executable, "-m", "timflip.cli", "-h"], capture_output=True, text=True,
+                          env={"PYTHONPATH": str(ROOT / "src"), "PATH": "/usr/bin:/bin"})
+    assert proc.returncode == 0
+    for name in cli.COMMANDS:
+        assert len([ln for ln in proc.stdout.splitlines() if ln.startswith(f"  timflip {name} ")]) == 1, name

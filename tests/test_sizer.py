@@ -293,3 +293,90 @@ def test_rerun_reproduces_the_committed_schematic(tables, tmp_path):
     doc = sizer.size(SPEC, setup, MAP, tables, LIMITS, progress=lambda *a: None)
     sizer.write_all(doc, src, "timflip size spec/reference.toml", progress=lambda *a: None)
     assert (src / "adiode_n.sch").read_bytes() == (ROOT / "xschem" / "adiode_n.sch").read_bytes()
+
+
+# ---- what a failed sizing says ----------------------------------------------------------------
+
+def test_least_ip_against_hand(tmp_path):
+    """Release rule: a tenth of Ip carries the release current of the narrowest delivery segment at the
+    least comparator current. By hand, synthetic tables (Ron W 2000 Ohm um), trip -10 mV, L_char 18 um,
+    longest bias resistor 20 um, exponents 1.18 and 0.40, narrowest segment 0.42 um:
+    r = (18/20)^1.18 = 0.88308; |release| = 10 mV r^0.40 = 9.5147 mV; I_rel = 9.5147 mV / (2000/0.42 Ohm)
+    = 1.99809 uA; least Ip = 19.981 uA."""
+    m, setup = model(tmp_path)
+    ip, where = sizer.least_ip(m, setup)
+    print(f"least Ip {ip * 1e6:.3f} uA at {where}, 19.981 uA by hand")
+    assert ip == pytest.approx(19.981e-6, rel=2e-4)
+
+
+@pytest.mark.parametrize("order", ["fast first", "slow first"])
+def test_least_ip_takes_the_worse_corner_in_both_orders(tmp_path, order):
+    """Two corners, Ron W 2000 and 3000 Ohm um: the lower resistance carries the larger release current."""
+    corners = {"tt": 1.0, "ss": 1.5} if order == "fast first" else {"ss": 1.5, "tt": 1.0}
+    m, setup = model(tmp_path, corners)
+    ip, where = sizer.least_ip(m, setup)
+    print(f"{order}: least Ip {ip * 1e6:.3f} uA at {where}")
+    assert where.startswith("tt ") and ip == pytest.approx(19.981e-6, rel=2e-4)
+
+
+def test_failed_sizing_names_what_would_meet_each_bound(tmp_path):
+    """An iq bound under the comparator's own current: the message names the current that would meet it
+    and the least Ip of the release rule when that fails too."""
+    m, setup = model(tmp_path)
+    m.limits = dict(m.limits, iq=0.1)
+    with pytest.raises(sizer.SizerError) as info:
+        sizer.search(m, dict(setup, starts=2), progress=lambda *a: None)
+    text = str(info.value)
+    print(text)
+    assert "no size meets the specification" in text and "\n  iq: " in text
+
+
+def test_vrect_outside_the_characterised_range_is_said(tmp_path):
+    m, setup = model(tmp_path)
+    ev = m.evaluate(X)
+    ev.corners["tt"]["v_best_v"] = 4.0
+    inside = sizer.vrect_outside(m, ev)
+    ev.corners["tt"]["v_best_v"] = 1.7
+    below = sizer.vrect_outside(m, ev)
+    ev.corners["tt"]["v_best_v"] = 5.5
+    above = sizer.vrect_outside(m, ev)
+    print(f"at 4.0 V: {inside}; at 1.7 V: {below}; at 5.5 V: {above}")
+    assert inside == []
+    assert below and "under the 3.7 V" in below[0] and "1.700" in below[0]
+    assert above and "over the 5 V" in above[0]
+
+
+def test_no_write_leaves_every_file_alone(tables, tmp_path, capsys):
+    """timflip size --no-write on the session's tables prints the report and writes nothing: every
+    file and folder under tmp_path (the build folder with tables and an earlier predict.json, the
+    schematics and the setup) is the same before and after."""
+    build = tmp_path / "build"
+    shutil.copytree(tables, build / "tables")
+    (build / "predict.json").write_text("{}\n")
+    src = tmp_path / "xschem"
+    src.mkdir()
+    (src / "adiode_n.sch").write_text((ROOT / "xschem" / "adiode_n.sch").read_text().replace("W=160\n", "W=300\n"))
+    setup = tmp_path / "sizer.toml"
+    setup.write_text(SETUP.read_text().replace('char = "spec/', f'char = "{ROOT}/spec/').replace("starts = 8", "starts = 2"))
+
+    def listing():
+        return {str(p.relative_to(tmp_path)): (p.read_bytes() if p.is_file() else None) for p in tmp_path.rglob("*")}
+
+    before = listing()
+    print(f"timflip size --no-write with {len(before)} files and folders under {tmp_path}")
+    rc = sizer.main([str(SPEC), "--setup", str(setup), "--map", str(MAP), "--tables", str(build / "tables"),
+                     "--limits", str(LIMITS), "--src", str(src), "--out", str(build / "predict.json"), "--no-write"])
+    out = capsys.readouterr().out
+    assert rc == 0
+    assert "sizes for" in out and "constraint" in out
+    assert listing() == before
+
+
+def test_no_write_refuses_the_benchmark(tmp_path, capsys):
+    """--benchmark runs ngspice under build/study, so with --no-write it is refused before any work."""
+    print("timflip size --no-write --benchmark: usage error, nothing under tmp_path")
+    with pytest.raises(SystemExit) as err:
+        sizer.main([str(SPEC), "--tables", str(tmp_path), "--out", str(tmp_path / "predict.json"),
+                    "--no-write", "--benchmark"])
+    assert err.value.code == 2 and "cannot go with --no-write" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []

@@ -1,5 +1,7 @@
 """timflip.spec reads the reference case and refuses each kind of bad field with one line naming it."""
 
+import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -77,3 +79,67 @@ def test_command_line_exit_codes():
     bad = subprocess.run([sys.executable, "-m", "timflip.spec", str(CASES / "negative.toml")],
                          capture_output=True, text=True, env=env)
     assert bad.returncode != 0 and len(bad.stderr.strip().splitlines()) == 1 and "source.rp" in bad.stderr
+
+
+# ---- plausibility of the values ---------------------------------------------------------------
+
+def case(tmp_path, **values):
+    """The reference case with some values replaced (e.g. rp="1 mOhm"), written into tmp_path."""
+    text = REFERENCE.read_text()
+    for key, value in values.items():
+        text, count = re.subn(rf'^{key} = "[^"]*"', f'{key} = "{value}"', text, flags=re.M)
+        assert count == 1, key
+    path = tmp_path / "case.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("factor, passes", [(0.999, True), (1.001, False)])
+def test_flip_half_period_bound(tmp_path, factor, passes):
+    # pi sqrt(L Cp) <= 1/(20 fp), so L <= (1/(20 pi fp))^2 / Cp = 253.3 mH at 200 Hz and 25 nF
+    bound = (1 / (20 * math.pi * 200.0)) ** 2 / 25e-9
+    path = case(tmp_path, l=f"{factor * bound:.6e} H")
+    print(f"L = {factor} x {bound * 1e3:.4g} mH must {'pass' if passes else 'fail'}")
+    if passes:
+        assert load(path).l == pytest.approx(factor * bound, rel=1e-6)
+    else:
+        with pytest.raises(SpecError, match="flip half period") as err:
+            load(path)
+        assert "\n" not in str(err.value) and "did you mean" not in str(err.value)
+
+
+@pytest.mark.parametrize("factor, passes", [(1.001, True), (0.999, False)])
+def test_rp_bound(tmp_path, factor, passes):
+    # Rp >= 1/(2 pi fp Cp) / 10 = 31.83 kOhm / 10 = 3.183 kOhm at 200 Hz and 25 nF
+    bound = 1 / (2 * math.pi * 200.0 * 25e-9) / 10
+    path = case(tmp_path, rp=f"{factor * bound:.6e} Ohm")
+    print(f"Rp = {factor} x {bound:.4g} Ohm must {'pass' if passes else 'fail'}")
+    if passes:
+        assert load(path).rp == pytest.approx(factor * bound, rel=1e-6)
+    else:
+        with pytest.raises(SpecError, match="source.rp: .* Ohm is under Cp's reactance 31.8 kOhm / 10"):
+            load(path)
+
+
+def test_milli_for_mega_hint():
+    print("rp = 1 mOhm fails with a hint to M (mega)")
+    with pytest.raises(SpecError) as err:
+        load(CASES / "rp_milli.toml")
+    msg = str(err.value)
+    assert "\n" not in msg
+    assert "source.rp = 1 mOhm: 1e-3 Ohm is far under Cp's reactance 31.8 kOhm / 10" in msg, msg
+    assert msg.endswith("did you mean M (mega) rather than m (milli)?"), msg
+
+
+@pytest.mark.parametrize("values, start, hint", [
+    ({"l": "1 MH"}, "inductor.l = 1 MH:", "did you mean m (milli) rather than M (mega)?"),
+    ({"l": "1 MH", "cp": "30 mF"}, "inductor.l, source.cp, source.fp:", None),
+    ({"fp": "200 mHz"}, "source.rp:", None),
+])
+def test_other_implausible_cases(tmp_path, values, start, hint):
+    print(f"{values} fails naming {start!r}, hint {hint!r}")
+    with pytest.raises(SpecError) as err:
+        load(case(tmp_path, **values))
+    msg = str(err.value)
+    assert "\n" not in msg and f": {start}" in msg, msg
+    assert (hint in msg) if hint else ("did you mean" not in msg), msg

@@ -122,9 +122,12 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="timflip.cmpchar", description=__doc__.splitlines()[0])
     ap.add_argument("run", help="a sign-off run folder, e.g. build/signoff/rectifier")
     ap.add_argument("--run-name", required=True, help="how the docs name that run")
-    ap.add_argument("-o", "--out", default="spec/adiode_n.cmp.toml")
-    ap.add_argument("--limits", default="signoff/rectifier.limits.toml")
-    ap.add_argument("--netlist", default="build/netlist/adiode_n.spice")
+    ap.add_argument("-o", "--out", default="spec/adiode_n.cmp.toml",
+                    help="characterisation to write (default spec/adiode_n.cmp.toml)")
+    ap.add_argument("--limits", default="signoff/rectifier.limits.toml",
+                    help="specification with its corners (default signoff/rectifier.limits.toml)")
+    ap.add_argument("--netlist", default="build/netlist/adiode_n.spice",
+                    help="adiode_n netlist with the bias resistor XMR1 (default build/netlist/adiode_n.spice)")
     args = ap.parse_args(argv)
     command = f"python3 -m timflip.cmpchar {args.run} --run-name \"{args.run_name}\" -o {args.out}"
     try:

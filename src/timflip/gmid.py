@@ -325,18 +325,29 @@ def worst(values: dict[str, float], sense: str) -> tuple[str, float]:
     return name, values[name]
 
 
+# A shared machine keeps cores for others: at most MAX_JOBS corners at once unless --jobs says more.
+MAX_JOBS = 4
+
+
+def default_jobs(count: int) -> int:
+    """Corners at once by default: min(count, MAX_JOBS, available cores), at least 1."""
+    return max(1, min(count, MAX_JOBS, len(os.sched_getaffinity(0))))
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="timflip tables", description=__doc__.splitlines()[0])
     ap.add_argument("--corners", nargs="*", help="corner names (default: every corner of the specification)")
-    ap.add_argument("--kit", default=os.environ.get("PDK", "sky130A"))
-    ap.add_argument("--out", default=str(TABLES))
-    ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
-    ap.add_argument("--limits", default=str(LIMITS))
+    ap.add_argument("--kit", default=os.environ.get("PDK", "sky130A"), help="PDK name (default $PDK or sky130A)")
+    ap.add_argument("--out", default=str(TABLES), help=f"folder of the tables (default {TABLES})")
+    ap.add_argument("--jobs", type=int, help=f"corners at once, one ngspice each (default: the corners, "
+                                               f"{MAX_JOBS} or the cores, whichever is least)")
+    ap.add_argument("--limits", default=str(LIMITS), help=f"specification with its corners (default {LIMITS})")
     args = ap.parse_args(argv)
     command = "python3 -m timflip.gmid" + (f" --corners {' '.join(args.corners)}" if args.corners else "") + \
               (f" --kit {args.kit}" if args.kit != "sky130A" else "")
     try:
-        build(args.corners, args.kit, Path(args.out), args.jobs, Path(args.limits), command)
+        jobs = args.jobs or default_jobs(len(args.corners or corners(Path(args.limits))))
+        build(args.corners, args.kit, Path(args.out), jobs, Path(args.limits), command)
     except GmidError as err:
         print(f"timflip tables: {err}", file=sys.stderr)
         return 1

@@ -173,7 +173,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--netlist", help="default build/netlist/CELL.spice")
     ap.add_argument("--floorplan", help="default layout/CELL.floorplan.toml")
     ap.add_argument("--out", help="default build/gds/CELL.gds")
-    ap.add_argument("--kit", default=DEFAULT_KIT)
+    ap.add_argument("--kit", default=DEFAULT_KIT, help=f"PDK name (default {DEFAULT_KIT})")
     args = ap.parse_args(argv)
     if len(args.cells) > 1 and (args.netlist or args.floorplan or args.out):
         ap.error("--netlist, --floorplan and --out name one cell's files")

@@ -140,7 +140,7 @@ def _line(net: str, neighbours: dict[str, Decimal], top: int) -> tuple[Decimal, 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m timflip.netcap", description=__doc__.splitlines()[0])
     parser.add_argument("netlist", help="Magic-extracted SPICE netlist, e.g. build/extracted/adiode_n.spice")
-    parser.add_argument("nets", nargs="+", metavar="NET")
+    parser.add_argument("nets", nargs="+", metavar="NET", help="nets to report, e.g. o1 st")
     parser.add_argument("--top", type=int, default=5, help="neighbours to list per net (default 5)")
     parser.add_argument("--max", action="extend", nargs="+", default=[], metavar="NET=FF",
                         help="fail when a net carries more than FF femtofarads")

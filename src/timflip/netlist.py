@@ -370,9 +370,9 @@ def main(argv: list[str] | None = None) -> int:
     import json
     import sys
     ap = argparse.ArgumentParser(prog="python3 -m timflip.netlist", description=__doc__.splitlines()[0])
-    ap.add_argument("netlist")
-    ap.add_argument("--kit", default="sky130A")
-    ap.add_argument("--subckt")
+    ap.add_argument("netlist", help="a SPICE netlist written by xschem, e.g. build/netlist/adiode_n.spice")
+    ap.add_argument("--kit", default="sky130A", help="PDK the devices must come from (default sky130A)")
+    ap.add_argument("--subckt", help="the subcircuit to read (default the netlist's first)")
     args = ap.parse_args(argv)
     try:
         sub = parse(args.netlist, args.kit, args.subckt)

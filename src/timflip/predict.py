@@ -2,11 +2,14 @@
 
     timflip predict spec/reference.toml --eta-f 0.65
     timflip predict spec/reference.toml --r-loop 40.6      eta_F from the loop by the RLC relation
+    timflip predict spec/reference.toml --eta-f 0.65 --load "120 kOhm"
 
 Prints, with units: the source's open-circuit amplitude and flip loop; eq. (2) of the reference
 paper, the charge-balance model and the ideal full bridge (maximum, VRECT there, the load that
 holds it, VRECT at both ends of the load range); the figure of merit; the band of eta_F that puts
-the charge-balance optimum inside the load range. A bad spec or argument gives one line and exit 1.
+the charge-balance optimum inside the load range. With --load, VRECT and the power into that load
+by the charge-balance model and the ideal full bridge (eq. (2) gives its optimum only). A bad spec
+or argument gives one line and exit 1.
 """
 
 from __future__ import annotations
@@ -16,7 +19,7 @@ import math
 import sys
 
 from timflip import equations as eq
-from timflip.spec import Spec, SpecError, load
+from timflip.spec import Spec, SpecError, load, parse_value
 
 _PREFIX = ((1e6, "M"), (1e3, "k"), (1.0, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n"), (1e-12, "p"))
 
@@ -31,8 +34,20 @@ def si(x: float, unit: str, digits: int = 4) -> str:
     return f"{x:.{digits}g} {unit}"
 
 
-def predict(spec: Spec, eta_f: float) -> dict:
-    """Every model's figures at eta_F, in SI units, as a flat dict of named figures."""
+def parse_load(text: str) -> float:
+    """'120 kOhm' or a bare number of Ohm -> Ohm; ValueError with a short reason otherwise."""
+    try:
+        value = float(text)
+    except ValueError:
+        return parse_value(text, "Ohm")
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"\"{text}\" must be a finite resistance greater than zero")
+    return value
+
+
+def predict(spec: Spec, eta_f: float, r_load: float | None = None) -> dict:
+    """Every model's figures at eta_F, in SI units, as a flat dict of named figures; with r_load,
+    also VRECT and the power into that load for the models that give them."""
     s = spec
     out = {"eta_f": eta_f, "voc_v": eq.voc(s.ip, s.fp, s.cp), "z0_ohm": eq.z0(s.l, s.cp),
            "flip_time_s": eq.flip_time(s.l, s.cp), "fom_w": eq.figure_of_merit(s.ip, s.fp, s.cp)}
@@ -46,6 +61,13 @@ def predict(spec: Spec, eta_f: float) -> dict:
         out[f"cb_v_at_{end}_v"] = eq.cb_vrect_at_load(r, s.ip, s.fp, s.cp, s.rp, eta_f)
         out[f"fb_v_at_{end}_v"] = eq.fb_vrect_at_load(r, s.ip, s.fp, s.cp, s.rp)
     out["cb_band"] = eq.eta_band(s.fp, s.cp, s.rp, s.r_min, s.r_max)
+
+    # one chosen load
+    if r_load is not None:
+        out["r_load_ohm"] = r_load
+        for key, v in (("cb", eq.cb_vrect_at_load(r_load, s.ip, s.fp, s.cp, s.rp, eta_f)),
+                       ("fb", eq.fb_vrect_at_load(r_load, s.ip, s.fp, s.cp, s.rp))):
+            out[f"{key}_v_at_load_v"], out[f"{key}_p_at_load_w"] = v, v * v / r_load
     return out
 
 
@@ -86,16 +108,34 @@ def report(spec: Spec, fig: dict, how: str) -> str:
     else:
         hi = "1 (never reached)" if band[1] >= 1 else f"{band[1]:.3f}"
         lines.append(f"charge balance: R_opt lies in {rng} for eta_F from {band[0]:.3f} to {hi}")
+
+    # one chosen load
+    if "r_load_ohm" in fig:
+        r = fig["r_load_ohm"]
+        where = "inside" if s.r_min <= r <= s.r_max else "outside"
+        lines += ["", f"at the load {si(r, 'Ohm')} ({where} the load range {rng}):"]
+        for label, key in (*rows[1:], rows[0]):
+            if key == "eq2":
+                lines.append(f"  {label:34s} gives the optimum only, not VRECT at a given load")
+            else:
+                lines.append(f"  {label:34s} VRECT {si(fig[f'{key}_v_at_load_v'], 'V')}, "
+                             f"power into the load VRECT^2/R {si(fig[f'{key}_p_at_load_w'], 'W')}")
     return "\n".join(lines)
 
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="timflip predict", description=__doc__.splitlines()[0])
-    ap.add_argument("spec")
+    ap.add_argument("spec", help="source case, e.g. spec/reference.toml")
     how = ap.add_mutually_exclusive_group(required=True)
     how.add_argument("--eta-f", type=float, help="flip efficiency, 0 <= eta_F < 1")
     how.add_argument("--r-loop", type=float, help="flip loop resistance in Ohm (RLC relation gives eta_F)")
+    ap.add_argument("--load", metavar="R", help='also VRECT and power at this load, e.g. "120 kOhm" or 120e3 (Ohm)')
     args = ap.parse_args(argv)
+    try:
+        r_load = None if args.load is None else parse_load(args.load)
+    except ValueError as err:
+        print(f"timflip predict: --load: {err}", file=sys.stderr)
+        return 1
     try:
         spec = load(args.spec)
         if args.r_loop is not None:
@@ -103,7 +143,7 @@ def main(argv: list[str] | None = None) -> int:
             how_text = f"(from R_loop {args.r_loop:g} Ohm by exp(-pi R_loop/(2 Z0)))"
         else:
             eta_f, how_text = eq.check_eta_f(args.eta_f), "(given)"
-        fig = predict(spec, eta_f)
+        fig = predict(spec, eta_f, r_load)
     except (SpecError, eq.ModelError) as err:
         print(f"timflip predict: {err}", file=sys.stderr)
         return 1

@@ -77,10 +77,10 @@ def build(cell: str, kit: str = "sky130A", src: Path = Path("xschem"),
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="timflip.schematic", description=__doc__.splitlines()[0])
-    ap.add_argument("cells", nargs="+")
-    ap.add_argument("--kit", default=os.environ.get("PDK", "sky130A"))
-    ap.add_argument("--src", default="xschem")
-    ap.add_argument("--out", default="build/netlist")
+    ap.add_argument("cells", nargs="+", help="cell names, e.g. adiode_n (reads SRC/CELL.sch)")
+    ap.add_argument("--kit", default=os.environ.get("PDK", "sky130A"), help="PDK name (default $PDK or sky130A)")
+    ap.add_argument("--src", default="xschem", help="folder of the schematics (default xschem)")
+    ap.add_argument("--out", default="build/netlist", help="folder of the netlists (default build/netlist)")
     args = ap.parse_args(argv)
     for cell in args.cells:
         try:

@@ -24,7 +24,8 @@ Device figures come from the gm/ID tables; the comparator's from its measured ch
 (timflip.cmpchar), scaled with its current (spec/sizer.toml). SLSQP from `starts` seeded starting
 points; the best feasible result is rounded to the drawing grid of the mapping file (every floor or
 ceiling, the best that still meets every constraint). Same inputs, same sizes.
-Writes build/predict.json and, unless --no-write, the sizes into the schematics that exist.
+Writes build/predict.json and the sizes into the schematics that exist; with --no-write it writes
+nothing and prints the report only.
 A bad spec, setup, map, table or characterisation, and a spec that no size meets, fail with one line.
 """
 
@@ -46,6 +47,7 @@ import numpy as np
 from scipy.optimize import minimize
 
 from timflip import cmpchar, gmid
+from timflip import equations as eq
 from timflip.spec import Spec, SpecError
 from timflip.spec import load as load_spec
 
@@ -453,11 +455,99 @@ def search(model: Model, setup: dict, progress=print) -> tuple[Evaluation, list[
             best = (key, ev)
     ev = best[1]
     if not ev.feasible:
-        missed = [f"{c} {ev.checks[c]['value']:.4g} {ev.checks[c]['unit']} at {ev.checks[c]['corner']} against "
+        missed = [f"{c} {ev.checks[c]['value']:.4g}{' ' + ev.checks[c]['unit'] if ev.checks[c]['unit'] else ''} "
+                  f"at {ev.checks[c]['corner']} against "
                   f"{ev.checks[c]['limit']:g} ({ev.checks[c]['margin'] * 100:+.2f} %)"
                   for c in CONSTRAINTS if ev.checks[c]["margin"] < -TOL]
-        raise SizerError("no size meets the specification; the closest found misses " + "; ".join(missed))
+        needs = would_meet(model, setup, ev)
+        outside = vrect_outside(model, ev)
+        raise SizerError("no size meets the specification; the closest found misses " + "; ".join(missed)
+                         + "".join(f"\n  {n}" for n in needs + outside))
     return ev, results
+
+
+def vrect_outside(model: Model, ev: Evaluation) -> list[str]:
+    """A line if VRECT at the best load leaves the range the comparator was characterised over."""
+    vs = [f["v_best_v"] for f in ev.corners.values()]
+    lo, hi = VDDS[0], VDDS[-1]
+    if min(vs) >= lo - 1e-9 and max(vs) <= hi + 1e-9:
+        return []
+    side = f"under the {lo:g} V" if min(vs) < lo else f"over the {hi:g} V"
+    return [f"VRECT at the best load is {min(vs):.3f} to {max(vs):.3f} V over the corners, {side} that the "
+            f"comparator's figures come from ({model.char['run']}); they are taken at the nearer end"]
+
+
+def least_ip(model: Model, setup: dict) -> tuple[float, str]:
+    """The least Ip that the release rule allows (A), and where: a tenth of Ip must carry the release
+    current of the narrowest delivery segment at the least comparator current, at the worst corner."""
+    bnd = bounds(model, setup)
+    r = bnd["i_cmp"][0] / model.i_char
+    w = setup["bounds.w_dlv_um"][0]
+    worst, where = 0.0, ""
+    for c in model.names:
+        for vdd in VDDS:
+            v_rel = model.cmp(c, vdd, r)["v_rel"]
+            for d, name in (("nfet", "D2"), ("pfet", "D1")):
+                i_rel = v_rel / (model.ron_w(c, d, vdd) / w)
+                if i_rel > worst:
+                    worst, where = i_rel, f"{c} {vdd:g} V {name}"
+    return 10 * worst, where
+
+
+def would_meet(model: Model, setup: dict, ev: Evaluation) -> list[str]:
+    """For each missed bound, the figure that would meet it."""
+    s, a = model.s, setup["comparator.iq_exponent"]
+    l_char, i_char = model.char["bias_l_um"], model.i_char
+    r = ev.sizes["i_cmp"] / i_char
+    out = []
+
+    def length(i_ua):
+        return l_char * (i_char / i_ua) ** (1 / a)
+    for k in CONSTRAINTS:
+        c = ev.checks[k]
+        if c["margin"] >= -TOL:
+            continue
+        if k == "release":
+            ip, where = least_ip(model, setup)
+            out.append(f"release: the least Ip this rule allows is {ip * 1e6:.1f} uA ({where}, delivery segment "
+                       f"{setup['bounds.w_dlv_um'][0]:g} um and the least comparator current); the source gives "
+                       f"{model.spec.ip * 1e6:.4g} uA")
+        elif k == "iq":
+            corner, vdd = c["corner"].rsplit(" ", 2)[0], float(c["corner"].split()[1])
+            rest = c["value"] * 1e-6 - model.cmp(corner, vdd, r)["iq_a"]
+            per_r = model.cmp(corner, vdd, 1.0)["iq_a"]
+            r_max = (c["limit"] * 1e-6 - rest) / per_r
+            if r_max <= 0:
+                out.append(f"iq: leakage and the rest alone draw {rest * 1e6:.3f} uA at {c['corner']}, "
+                           f"against {c['limit']:g} uA")
+                continue
+            i_max = r_max * i_char
+            out.append(f"iq: the comparator at most {i_max:.3f} uA at tt 3.7 V (bias resistor L at least "
+                       f"{length(i_max):.1f} um, longest drawn {setup['comparator.l_bias_max_um']:g} um) would meet "
+                       f"it; its delay there would be {max(model.cmp(cc, v, r_max)['delay_s'] for cc in model.names for v in VDDS) * 1e9:.0f} ns "
+                       f"against {model.limits['delay']:g}")
+        elif k == "delay":
+            frac = s["comparator.delay_fraction"]
+            worst_r = 0.0
+            for cc in model.names:
+                for v in VDDS:
+                    d0 = model.cmp(cc, v, 1.0)["delay_s"] * 1e9
+                    need = frac / (c["limit"] / d0 - 1 + frac) if c["limit"] / d0 - 1 + frac > 0 else math.inf
+                    worst_r = max(worst_r, need)
+            i_min = worst_r * i_char
+            out.append(f"delay: the comparator at least {i_min:.3f} uA at tt 3.7 V (bias resistor L at most "
+                       f"{length(i_min):.1f} um) would meet it" if math.isfinite(i_min) else
+                       "delay: no comparator current meets it (its fixed part alone is over the bound)")
+        elif k == "eta_f":
+            r_loop = eq.r_loop_from_eta_f(c["limit"], model.spec.l, model.spec.cp)
+            out.append(f"eta_f: a flip loop of at most {r_loop:.2f} Ohm at {c['corner']} (R_L and wiring "
+                       f"{model.spec.r_l + s['loop.r_wire_ohm']:g} Ohm of it) would meet it, with a timely flip end")
+        elif k == "guard":
+            out.append(f"guard: VRECT at the top of the load range is {c['value']:.3f} V at {c['corner']}; a guard "
+                       f"tripping at or over it, or a flip efficiency that holds VRECT under {c['limit']:g} V, would meet it")
+        elif k == "area":
+            out.append(f"area: {c['value']:.0f} um2 against {c['limit']:g} um2")
+    return out
 
 
 def drawn(x: dict, mapping: dict[str, MapEntry], model: Model, setup: dict) -> list[tuple[dict, dict]]:
@@ -517,13 +607,16 @@ def size(spec_path: Path, setup_path: Path = SETUP, map_path: Path = MAP, tables
     _, ev, params = max(choices, key=lambda t: t[0])
     progress(f"[size] rounded to the drawing grid: net {ev.objective_w * 1e6:.3f} uW "
              f"(continuous {best.objective_w * 1e6:.3f} uW)")
+    notes = vrect_outside(model, ev)
+    for n in notes:
+        progress(f"[size] note: {n}")
     return {"spec": spec.path, "setup": str(setup_path), "map": str(map_path), "tables": str(tables),
             "char_run": model.char["run"], "cpu_s": round(time.process_time() - t0, 2),
             "sizes": {v: {"value": ev.sizes[v], "unit": UNITS[v], "cell": mapping[v].cell,
                           "instances": list(mapping[v].instances), "drawn": params[v]} for v in VARIABLES},
             "objective": {"net_uw": ev.objective_w * 1e6, **{k: (val * 1e6 if k.startswith("p_") else val)
                                                               for k, val in ev.tt.items()}},
-            "corners": ev.corners, "checks": ev.checks, "area_um2": ev.area_um2, "starts": runs}
+            "corners": ev.corners, "checks": ev.checks, "area_um2": ev.area_um2, "starts": runs, "notes": notes}
 
 
 # ---- writing the schematics -----------------------------------------------------------------
@@ -607,6 +700,7 @@ def report(doc: dict) -> str:
         op = ">=" if c["sense"] == "min" else "<="
         lines.append(f"{k:10s} {c['value']:10.4g} {c['unit']:3s} {c['corner']:18s} {op} {c['limit']:<8g} {c['margin'] * 100:+7.2f} %")
     lines.append(f"area estimate {doc['area_um2']:.0f} um2; sizer {doc['cpu_s']:.1f} CPU-s")
+    lines += [f"note: {n}" for n in doc.get("notes", [])]
     return "\n".join(lines)
 
 
@@ -636,24 +730,34 @@ def _say(line: str) -> None:
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="timflip size", description=__doc__.splitlines()[0])
-    ap.add_argument("spec")
-    ap.add_argument("--setup", default=str(SETUP))
-    ap.add_argument("--map", default=str(MAP))
-    ap.add_argument("--tables", default=str(gmid.TABLES))
-    ap.add_argument("--limits", default=str(LIMITS))
-    ap.add_argument("--src", default="xschem", help="folder of the schematics")
-    ap.add_argument("--out", default=str(PREDICT))
-    ap.add_argument("--no-write", action="store_true", help="predict only; leave the schematics alone")
-    ap.add_argument("--benchmark", action="store_true", help="also time one held sweep point of the model study")
+    ap.add_argument("spec", help="source case, e.g. spec/reference.toml")
+    ap.add_argument("--setup", default=str(SETUP), help=f"sizer setup (default {SETUP})")
+    ap.add_argument("--map", default=str(MAP), help=f"variables to schematic instances (default {MAP})")
+    ap.add_argument("--tables", default=str(gmid.TABLES),
+                    help=f"gm/ID tables from timflip tables (default {gmid.TABLES})")
+    ap.add_argument("--limits", default=str(LIMITS), help=f"specification with its corners (default {LIMITS})")
+    ap.add_argument("--src", default="xschem", help="folder of the schematics (default xschem)")
+    ap.add_argument("--out", default=str(PREDICT), help=f"predictions, JSON (default {PREDICT})")
+    ap.add_argument("--no-write", action="store_true",
+                    help="print the report only; write neither the schematics nor the predictions")
+    ap.add_argument("--benchmark", action="store_true",
+                    help="also time one held sweep point of the model study (runs ngspice under build/study)")
     args = ap.parse_args(argv)
+
+    # refuse a benchmark on a dry run
+    if args.no_write and args.benchmark:
+        ap.error("--benchmark writes its ngspice run under build/study, so it cannot go with --no-write")
+
     command = f"timflip size {args.spec}"
     try:
         doc = size(Path(args.spec), Path(args.setup), Path(args.map), Path(args.tables), Path(args.limits), _say)
         print(report(doc))
+        if args.no_write:
+            print("[size] --no-write: nothing written")
+            return 0
         if args.benchmark:
             doc["benchmark"] = benchmark(doc, Path(args.spec), _say)
-        if not args.no_write:
-            doc["not_drawn"] = write_all(doc, Path(args.src), command, _say)
+        doc["not_drawn"] = write_all(doc, Path(args.src), command, _say)
     except SizerError as err:
         print(f"timflip size: {err}", file=sys.stderr)
         return 1

@@ -90,8 +90,9 @@ class Transducer:
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="timflip.source", description=__doc__.splitlines()[0])
-    ap.add_argument("spec")
-    ap.add_argument("-o", "--out", default="build/source/transducer.spice")
+    ap.add_argument("spec", help="source case, e.g. spec/reference.toml")
+    ap.add_argument("-o", "--out", default="build/source/transducer.spice",
+                    help="subcircuit file to write (default build/source/transducer.spice)")
     ap.add_argument("--phase", type=float, default=0.0, help="phase of the sine, degrees (default 0)")
     ap.add_argument("--name", default="transducer", help="name of the subcircuit (default transducer)")
     args = ap.parse_args(argv)

@@ -6,6 +6,11 @@ Every value is a string with its unit, e.g. ip = "70 uA". A missing file, a file
 a missing or unknown field, a value without its unit or with the wrong one, and a value that is
 zero or negative each fail with SpecError, whose message is one line naming the file and the
 field. Nothing is guessed and nothing has a default.
+
+Two rules catch values that parse but cannot be meant, most often m (milli) written for M (mega)
+or the other way round. The flip half period pi sqrt(L Cp) must be at most a twentieth of the
+source period 1/fp, and Rp must be at least a tenth of Cp's reactance 1/(2 pi fp Cp). When
+swapping the case of an m or M prefix makes the case pass, the message suggests it.
 """
 
 from __future__ import annotations
@@ -35,6 +40,10 @@ TOP_KEYS = {"title"}  # optional free text
 PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "\u00b5": 1e-6, "m": 1e-3, "": 1.0,
           "k": 1e3, "M": 1e6, "G": 1e9}
 _VALUE = re.compile(r"^\s*([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)\s*(\S*)\s*$")
+PREFIX_NAME = {"m": "milli", "M": "mega"}
+
+FLIP_SHARE = 20   # flip half period over source period, at most 1/FLIP_SHARE
+RP_SHARE = 10     # Rp over Cp's reactance, at least 1/RP_SHARE
 
 
 class SpecError(Exception):
@@ -127,12 +136,90 @@ def load(path) -> Spec:
     if values["r_min"] >= values["r_max"]:
         raise SpecError(f"{path}: load.r_min: must be below load.r_max "
                         f"({doc['load']['r_min']} against {doc['load']['r_max']})")
+    check_plausible(path, doc, values)
     return Spec(path=str(path), title=doc.get("title", path.stem), **values)
+
+
+# plausibility
+def _si(x: float, unit: str) -> str:
+    for prefix in ("G", "M", "k", "", "m", "u", "n", "p", "f"):
+        if abs(x) >= PREFIX[prefix] * (1 - 1e-9):
+            return f"{x / PREFIX[prefix]:.3g} {prefix}{unit}"
+    return f"{x:.3g} {unit}"
+
+
+def flip_half_period(v: dict[str, float]) -> float:
+    return math.pi * math.sqrt(v["l"] * v["cp"])
+
+
+def cp_reactance(v: dict[str, float]) -> float:
+    return 1 / (2 * math.pi * v["fp"] * v["cp"])
+
+
+def _flip_fits(v: dict[str, float]) -> bool:
+    return flip_half_period(v) <= 1 / (FLIP_SHARE * v["fp"])
+
+
+def _rp_holds(v: dict[str, float]) -> bool:
+    return v["rp"] >= cp_reactance(v) / RP_SHARE
+
+
+RULES = (_flip_fits, _rp_holds)
+
+
+def _where(attr: str) -> tuple[str, str, str]:
+    return next((table, key, unit) for (table, key), (a, unit, _) in FIELDS.items() if a == attr)
+
+
+def _case_slip(doc: dict, values: dict[str, float], attrs: tuple[str, ...]) -> tuple[str | None, str]:
+    """The first of attrs written with m or M that passes every rule with the other case, and the hint."""
+    for attr in attrs:
+        table, key, unit = _where(attr)
+        prefix = _VALUE.match(doc[table][key]).group(2)[: -len(unit)]
+        if prefix not in PREFIX_NAME:
+            continue
+        other = "M" if prefix == "m" else "m"
+        trial = dict(values, **{attr: values[attr] * PREFIX[other] / PREFIX[prefix]})
+        if all(rule(trial) for rule in RULES):
+            return attr, (f"; did you mean {other} ({PREFIX_NAME[other]}) rather than "
+                          f"{prefix} ({PREFIX_NAME[prefix]})?")
+    return None, ""
+
+
+def _plain(x: float) -> str:
+    if 1e-2 <= abs(x) < 1e4:
+        return f"{x:.4g}"
+    mantissa, exponent = f"{x:.2e}".split("e")
+    return f"{float(mantissa):g}e{int(exponent)}"
+
+
+def check_plausible(path, doc: dict, values: dict[str, float]) -> None:
+    """SpecError for a flip too slow for the source or an Rp far under Cp's reactance."""
+    def fail(named: tuple[str, ...], problem: str):
+        slip, hint = _case_slip(doc, values, tuple(dict.fromkeys((*named, "cp", "fp"))))
+        if slip:
+            table, key, _ = _where(slip)
+            raise SpecError(f"{path}: {table}.{key} = {doc[table][key]}: {problem}{hint}")
+        names = ", ".join(".".join(_where(a)[:2]) for a in named)
+        raise SpecError(f"{path}: {names}: {problem}")
+
+    cp, fp = doc["source"]["cp"], doc["source"]["fp"]
+    if not _flip_fits(values):
+        fail(("l", "cp", "fp"),
+             f"the flip half period pi sqrt(L Cp) = {_si(flip_half_period(values), 's')} "
+             f"(L {doc['inductor']['l']}, Cp {cp}) is over the source period "
+             f"{_si(1 / values['fp'], 's')} / {FLIP_SHARE}")
+    if not _rp_holds(values):
+        bound = cp_reactance(values) / RP_SHARE
+        far = "far " if values["rp"] < bound / 100 else ""
+        fail(("rp",),
+             f"{_plain(values['rp'])} Ohm is {far}under Cp's reactance {_si(cp_reactance(values), 'Ohm')} "
+             f"/ {RP_SHARE} (Cp {cp} at {fp})")
 
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="timflip.spec", description=__doc__.splitlines()[0])
-    ap.add_argument("spec")
+    ap.add_argument("spec", help="source case to check, e.g. spec/reference.toml")
     args = ap.parse_args(argv)
     try:
         spec = load(args.spec)

@@ -243,10 +243,11 @@ def load_results(path: Path) -> tuple[list[Run], list[str], dict]:
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="timflip.study", description=__doc__.splitlines()[0])
-    ap.add_argument("what", choices=("run", "report"))
-    ap.add_argument("--spec", default="spec/reference.toml")
-    ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
-    ap.add_argument("--results", default=str(RUNS / "results.json"))
+    ap.add_argument("what", choices=("run", "report"), help="run the study's decks, or write its report")
+    ap.add_argument("--spec", default="spec/reference.toml", help="source case (default spec/reference.toml)")
+    ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                    help="ngspice runs at once, one thread each (default every available core)")
+    ap.add_argument("--results", default=str(RUNS / "results.json"), help="results file of the runs")
     args = ap.parse_args(argv)
     root = Path.cwd()
     try:

@@ -55,8 +55,11 @@ C_pin alone, and prints the largest excursion and the time after which B stays w
 sizes the block (doc/sizer.md): it prints each start's progress, the sizes with the instances they
 set, the power budget at tt, eta_F, VRECT, power, iq and delay at each corner and each constraint
 with its worst corner and margin; writes xschem/adiode_n.sch (a re-run on the same inputs leaves
-it as it is) and build/predict.json. `--no-write` predicts only; `--benchmark` also times one
-held sweep point of the model study. A spec no size meets gives one line naming what it misses.
+it as it is) and build/predict.json. `--no-write` writes nothing and prints the report only;
+`--benchmark` also times one held sweep point of the model study (it writes that run under
+build/study). A spec no size meets gives one line naming what it misses, then a line for each such
+bound with the figure that would meet it (for the release rule, the least Ip). `timflip predict
+--load R` adds VRECT and the power at load R for each model.
 
 ## Tools it needs
 
@@ -72,11 +75,31 @@ held sweep point of the model study. A spec no size meets gives one line naming 
 
 ## Set-up on a fresh machine
 
+Every command in this guide runs from the repository's root, because the tool reads spec/,
+xschem/, layout/ and signoff/ and writes build/ by paths relative to it. You make the venv once:
+
+    python3 -m venv .venv && .venv/bin/python -m pip install -e ".[test]"
+
+It holds the pinned packages, pytest and the `timflip` command (.venv/bin/timflip, or `timflip`
+after `. .venv/bin/activate`). The Makefile uses .venv/bin/python when it exists.
+
 1. `make` runs the main job on the reference case: builds every netlist (xschem batch mode) and
    layout (Magic device generators, klayout.db placement and wiring) from source, then runs
    `signoff run signoff/rectifier.toml`.
 2. `make test` runs the tests (pytest), then the main job. `.ci/run` installs the venv and calls
    it, then prints signoff/pending; it works with an empty HOME.
+
+The tool's own commands are listed by `timflip -h`, and `timflip COMMAND -h` gives the options of
+each one.
+
+| command | example | result |
+|---|---|---|
+| predict | `timflip predict spec/reference.toml --eta-f 0.65 --load "120 kOhm"` | every model's optimum, and VRECT and the power at 120 kOhm |
+| size | `timflip size spec/reference.toml --no-write` | the sizes and their report from build/tables, nothing written (without `--no-write`: xschem/*.sch and build/predict.json) |
+| tables | `timflip tables --jobs 2` | gm/ID tables in build/tables, 2 corners at once (default 4 at most) |
+| source | `timflip source spec/reference.toml -o build/source/transducer.spice` | the transducer subcircuit that the benches include |
+| netlist | `timflip netlist adiode_n` | build/netlist/adiode_n.spice from xschem/adiode_n.sch |
+| layout | `timflip layout adiode_n` | build/gds/adiode_n.gds from layout/adiode_n.floorplan.toml |
 
 A cell's layout comes from its floorplan, layout/CELL.floorplan.toml, in function groups and bands
 (the layout guide, doc/layout.md). To see the extracted wiring of a net, run

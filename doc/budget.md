@@ -249,7 +249,8 @@ since an operating point of two devices alone took 8.3 CPU-s at tt.
 ## Sizer (`timflip size`, `make size`)
 
 In one run of `timflip size spec/reference.toml --no-write --benchmark` (2026-12-20, nothing else
-running), the sizer took 24.3 CPU-s for 8 SLSQP starts over 5 variables, with every corner at each
+running; `--no-write` now writes nothing, so the two options no longer go together and the same
+figures come from `timflip size spec/reference.toml --benchmark`), the sizer took 24.3 CPU-s for 8 SLSQP starts over 5 variables, with every corner at each
 evaluation, and then 128 roundings. Right after, in the same run, one held sweep point of the model
 study on ideal elements (benches/study/flip.sp, 3 cycles, eta_F 0.683 and VRECT 4.958 V, the sizer's
 tt figures) took 10.5 CPU-s. The whole sizing therefore costs about two ideal-element sweep points

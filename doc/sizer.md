@@ -138,3 +138,35 @@ on a sign-off run of it), hold the delay bound with a margin for mismatch (30 sa
 sigma 5.3 % of the mean, so about 16 % for three sigma), and hold the preset (release point) at four
 sigma or more at every corner (sigma 2.5 mV over the same samples). Pending row
 miss:sizer_comparator_char.
+
+## When no size meets the specification
+
+A failed sizing names each bound it misses at the closest point found, and for each the figure that
+would meet it: the least Ip that the release rule allows (a tenth of Ip must carry the release current
+of the narrowest delivery segment at the least comparator current), the comparator current that iq or
+the delay allows with the bias resistor length that draws it, or the flip loop's resistance that the
+flip-efficiency bound allows. It also says when VRECT at the best load lies outside the 3.7 to 5.0 V
+over which the comparator was characterised, because its figures are then taken at the nearer end.
+
+A trial on sign-off run I's cells shows what this gives. Its characterisation was written to a file of
+its own (`python3 -m timflip.cmpchar build/l19/runI --run-name "sign-off run I of the working tree,
+2026-12-21" -o /tmp/char_I.toml`, not committed) and the sizer run with `--no-write` on the tables of
+`make tables` of 2026-12-21:
+
+    no size meets the specification; the closest found misses eta_f 0.5948 at ss_hot against 0.6
+    (-0.87 %); iq 2.317 uA at ff_cold 5 V against 2 (-15.85 %); release 7.077 uA at ff_cold 5 V D2
+    against 7 (-1.10 %)
+      eta_f: a flip loop of at most 40.62 Ohm at ss_hot (R_L and wiring 6 Ohm of it) would meet it,
+      with a timely flip end
+      iq: the comparator at most 0.946 uA at tt 3.7 V (bias resistor L at least 22.9 um, longest
+      drawn 20 um) would meet it; its delay there would be 450 ns against 500
+      release: the least Ip this rule allows is 39.4 uA (ff_cold 5 V D2, delivery segment 0.42 um and
+      the least comparator current); the source gives 70 uA
+      VRECT at the best load is 4.593 to 5.199 V over the corners, over the 5 V that the comparator's
+      figures come from; they are taken at the nearer end
+
+The repaired comparator draws 1.11 uA at tt 3.7 V and 2.12 uA at ff -40 C 5.0 V at the longest bias
+resistor, so iq cannot be met by the bias alone. At 0.946 uA its delay of 450 ns leaves 10 % for
+mismatch, against the 16 % that three sigma of the 30 samples ask (sigma 5.4 % of the mean in run I).
+This is why the committed characterisation stays the older one until the comparator needs less current
+for its delay (its o1 and st wiring, pending row miss:adiode_n_wiring).
