@@ -380,3 +380,50 @@ def test_no_write_refuses_the_benchmark(tmp_path, capsys):
                     "--no-write", "--benchmark"])
     assert err.value.code == 2 and "cannot go with --no-write" in capsys.readouterr().err
     assert list(tmp_path.iterdir()) == []
+
+
+# ---- the guard's window and the flip loops' drive -----------------------------------------------
+
+def test_window_against_hand(tmp_path):
+    """No comparator delay, so the flip ends on time. D2's loop for X: 5 + 1 + 2000/201 + 2000/200 = 25.950
+    Ohm; Z0 = sqrt(390 uH / 25 nF) = 124.90 Ohm; eta_F = exp(-pi 25.950 / (2 124.90)) = exp(-0.32636)
+    = 0.72155; B's swing over VRECT is 1.5 eta_F - 1 = 0.08233 of it, so the highest trip is
+    5.5 / 1.08233 = 5.0816 V."""
+    m, setup = model(tmp_path)
+    w = m.window(X)
+    print(f"highest trip {w['highest_v']:.4f} V, 5.0816 V by hand; eta_F {w['corners']['tt']['eta_np']:.5f}; "
+          f"lowest trip {w['lowest_v']:.4f} V")
+    assert w["corners"]["tt"]["late_ns"] == 0
+    assert w["corners"]["tt"]["eta_np"] == pytest.approx(0.72155, rel=1e-4)
+    assert w["highest_v"] == pytest.approx(5.0816, rel=1e-4)
+    assert w["lowest_v"] == pytest.approx(m.v_at("tt", X, X["i_cmp"] / m.i_char, m.spec.r_max)[0], rel=1e-12)
+
+
+@pytest.mark.parametrize("order", ["tt first", "ss first"])
+def test_window_ends_take_the_worse_corner_in_both_orders(tmp_path, order):
+    """Ron 1.5 times at ss: a lower eta_F there, so both VRECT at the top and B's swing are larger at tt."""
+    corners = {"tt": 1.0, "ss": 1.5} if order == "tt first" else {"ss": 1.5, "tt": 1.0}
+    m, setup = model(tmp_path, corners)
+    w = m.window(X)
+    print(f"{order}: lowest {w['lowest_v']:.4f} V at {w['lowest_corner']}, highest {w['highest_v']:.4f} V at "
+          f"{w['highest_corner']}")
+    assert w["lowest_corner"] == "tt" and w["highest_corner"] == "tt"
+    assert w["corners"]["ss"]["trip_max_v"] > w["highest_v"] and w["corners"]["ss"]["v_top_v"] < w["lowest_v"]
+
+
+def test_regulated_drive_holds_eta_at_the_slowest_corner(tmp_path):
+    corners = {"tt": 1.0, "ss": 1.5, "ff": 0.7}
+    m, setup = model(tmp_path, corners)
+    r = X["i_cmp"] / m.i_char
+    slow = m.flip("ss", 4.0, X, "np", r)["eta"]
+    m.s = dict(setup, **{"drive.mode": "regulated"})
+    etas = {c: m.flip(c, 4.0, X, "np", r)["eta"] for c in corners}
+    print(f"regulated drive: eta_F {etas}; ss with VRECT on the gate {slow:.5f}")
+    assert all(e == pytest.approx(slow, rel=1e-12) for e in etas.values())
+
+
+def test_unknown_drive_mode_fails(tmp_path):
+    bad = tmp_path / "sizer.toml"
+    bad.write_text(SETUP.read_text().replace('mode = "vrect"', 'mode = "boosted"'))
+    with pytest.raises(sizer.SizerError, match=r"drive.mode: must be one of vrect, regulated, got 'boosted'"):
+        sizer.load_setup(bad)

@@ -61,6 +61,7 @@ PREDICT = Path("build/predict.json")
 LIMITS = Path("signoff/rectifier.limits.toml")
 MARK = "written by the sizer"
 TOL = 1e-9                 # a margin this far under zero still counts as met (rounding of floats)
+DRIVE_MODES = ("vrect", "regulated")
 
 
 class SizerError(Exception):
@@ -72,9 +73,9 @@ class SizerError(Exception):
 SETUP_KEYS = {
     (): {"seed": int, "starts": int},
     ("load",): {"r_ref_ohm": float},
-    ("guard",): {"v_low_v": float},
+    ("guard",): {"v_low_v": float, "b_max_v": float, "swing_factor": float, "late_slope_v_per_ns": float},
     ("loop",): {"r_wire_ohm": float, "l_um": float},
-    ("drive",): {"overhead": float},
+    ("drive",): {"overhead": float, "mode": str},
     ("iq",): {"other_ua": float},
     ("comparator",): {"char": str, "iq_exponent": float, "delay_fraction": float, "release_exponent": float,
                       "l_bias_min_um": float, "l_bias_max_um": float},
@@ -126,6 +127,8 @@ def load_setup(path: Path = SETUP) -> dict:
             elif kind is float and not (math.isfinite(val) and (val > 0 or key == "overhead" and val >= 0)):
                 raise SizerError(f"{path}: {name}: must be greater than zero")
             out[name] = val
+    if out["drive.mode"] not in DRIVE_MODES:
+        raise SizerError(f"{path}: drive.mode: must be one of {', '.join(DRIVE_MODES)}, got {out['drive.mode']!r}")
     if not 0 <= out["comparator.delay_fraction"] <= 1:
         raise SizerError(f"{path}: comparator.delay_fraction: must lie in 0 to 1")
     if out["comparator.l_bias_min_um"] >= out["comparator.l_bias_max_um"]:
@@ -267,6 +270,9 @@ class Model:
         d, wf, wd, wsw = (("nfet", x["w_d2_flip"], x["w_d2_dlv"], x["w_sw2"]) if direction == "np"
                           else ("pfet", x["w_d1_flip"], x["w_d1_dlv"], x["w_sw1"]))
         rw = self.ron_w(c, d, v)
+        if self.s["drive.mode"] == "regulated":
+            # the drive holds the loop at the slowest corner's on-resistance with VRECT on the gate
+            rw = max(self.ron_w(cc, d, v) for cc in self.names)
         r_seg, r_sw = rw / (wf + wd), rw / wsw
         r_loop = self.spec.r_l + self.s["loop.r_wire_ohm"] + r_seg + r_sw
         eta = math.exp(-math.pi * r_loop / (2 * self.z0))
@@ -342,6 +348,27 @@ class Model:
         leak_p = self.leak_w(c, "pfet", v) * (x["w_d1_flip"] + x["w_d1_dlv"] + x["w_sw1"])
         leak_n = self.leak_w(c, "nfet", v) * (x["w_d2_flip"] + x["w_d2_dlv"] + x["w_sw2"])
         return self.cmp(c, v, r)["iq_a"] + max(leak_p, leak_n) + self.s["iq.other_ua"] * 1e-6
+
+    def window(self, x: dict) -> dict:
+        """The guard's window: its trip must lie over VRECT at the top of the load range at every corner
+        (lowest trip allowed), and its trip plus pin B's first swing after an N to P flip, which leaves
+        B at VRECT, at or under b_max_v (highest). That swing over the trip is VRECT (swing_factor eta_F
+        - 1), at least 0, plus the flip end's lateness times late_slope_v_per_ns (architecture 3.1)."""
+        s = self.s
+        r = x["i_cmp"] / self.i_char
+        lo, hi = (-math.inf, ""), (math.inf, "")
+        per = {}
+        for c in self.names:
+            v_top, _, _ = self.v_at(c, x, r, self.spec.r_max)
+            f = self.flip(c, v_top, x, "np", r)
+            eta, late_ns = f["eta"], f["late_s"] * 1e9
+            top = (s["guard.b_max_v"] - late_ns * s["guard.late_slope_v_per_ns"]) / (
+                1 + max(0.0, s["guard.swing_factor"] * eta - 1))
+            per[c] = {"v_top_v": v_top, "eta_np": eta, "late_ns": late_ns, "trip_max_v": top}
+            lo = max(lo, (v_top, c))
+            hi = min(hi, (top, c))
+        return {"lowest_v": lo[0], "lowest_corner": lo[1], "highest_v": hi[0], "highest_corner": hi[1],
+                "width_v": hi[0] - lo[0], "corners": per}
 
     def evaluate(self, x: dict) -> Evaluation:
         s, lim = self.spec, self.limits
@@ -607,6 +634,7 @@ def size(spec_path: Path, setup_path: Path = SETUP, map_path: Path = MAP, tables
     _, ev, params = max(choices, key=lambda t: t[0])
     progress(f"[size] rounded to the drawing grid: net {ev.objective_w * 1e6:.3f} uW "
              f"(continuous {best.objective_w * 1e6:.3f} uW)")
+    win = model.window(ev.sizes)
     notes = vrect_outside(model, ev)
     for n in notes:
         progress(f"[size] note: {n}")
@@ -616,7 +644,8 @@ def size(spec_path: Path, setup_path: Path = SETUP, map_path: Path = MAP, tables
                           "instances": list(mapping[v].instances), "drawn": params[v]} for v in VARIABLES},
             "objective": {"net_uw": ev.objective_w * 1e6, **{k: (val * 1e6 if k.startswith("p_") else val)
                                                               for k, val in ev.tt.items()}},
-            "corners": ev.corners, "checks": ev.checks, "area_um2": ev.area_um2, "starts": runs, "notes": notes}
+            "corners": ev.corners, "checks": ev.checks, "area_um2": ev.area_um2, "starts": runs, "notes": notes,
+            "window": win, "guard_trip_v": setup["guard.v_low_v"], "drive_mode": setup["drive.mode"]}
 
 
 # ---- writing the schematics -----------------------------------------------------------------
@@ -701,7 +730,31 @@ def report(doc: dict) -> str:
         lines.append(f"{k:10s} {c['value']:10.4g} {c['unit']:3s} {c['corner']:18s} {op} {c['limit']:<8g} {c['margin'] * 100:+7.2f} %")
     lines.append(f"area estimate {doc['area_um2']:.0f} um2; sizer {doc['cpu_s']:.1f} CPU-s")
     lines += [f"note: {n}" for n in doc.get("notes", [])]
+    lines += window_lines(doc)
     return "\n".join(lines)
+
+
+def window_lines(doc: dict) -> list[str]:
+    """The guard's window in words: each end with its corner and the margin to the setup's trip."""
+    w = doc.get("window")
+    if not w:
+        return []
+    trip = doc["guard_trip_v"]
+    hc = w["corners"][w["highest_corner"]]
+    lines = [f"guard window (flip drive: {doc['drive_mode']}): lowest trip {w['lowest_v']:.3f} V (VRECT at the top "
+             f"of the load range, {w['lowest_corner']}), highest trip {w['highest_v']:.3f} V (B at most the limit after "
+             f"an N to P flip, {w['highest_corner']}: eta_F {hc['eta_np']:.3f}, flip end {hc['late_ns']:.0f} ns late)",
+             f"  the setup's lowest trip {trip:g} V: {abs(trip - w['lowest_v']):.3f} V "
+             f"{'over' if trip >= w['lowest_v'] else 'under'} the lowest allowed, {abs(w['highest_v'] - trip):.3f} V "
+             f"{'under' if trip <= w['highest_v'] else 'over'} the highest"]
+    if w["width_v"] < 0:
+        lines.append(f"  no window: B's swing after an N to P flip at {w['highest_corner']} (eta_F {hc['eta_np']:.3f}, "
+                     f"{hc['late_ns']:.0f} ns late) closes "
+                     f"it {-w['width_v']:.3f} V under VRECT at the top of the load range at {w['lowest_corner']}")
+    lines.append("  corner     VRECT@top  eta_F N->P  late    trip max")
+    for c, f in w["corners"].items():
+        lines.append(f"  {c:9s} {f['v_top_v']:8.3f} V  {f['eta_np']:8.3f}  {f['late_ns']:5.0f} ns  {f['trip_max_v']:6.3f} V")
+    return lines
 
 
 def benchmark(doc: dict, spec_path: Path, progress=print) -> dict:

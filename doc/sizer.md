@@ -170,3 +170,36 @@ resistor, so iq cannot be met by the bias alone. At 0.946 uA its delay of 450 ns
 mismatch, against the 16 % that three sigma of the 30 samples ask (sigma 5.4 % of the mean in run I).
 This is why the committed characterisation stays the older one until the comparator needs less current
 for its delay (its o1 and st wiring, pending row miss:adiode_n_wiring).
+
+## The guard's window
+
+The guard's trip must lie over VRECT at the top of the load range at every corner, so that the sweep
+reaches 200 kOhm without it, and the trip plus pin B's first swing after an N to P flip must stay at
+or under 5.5 V. The sizer prints both ends after every sizing. B's swing over the trip is taken as
+VRECT (1.5 eta_F - 1), at least zero, plus 1.5 mV for every ns that the flip ends late (architecture
+3.1; `[guard]` in spec/sizer.toml). The lateness is the model's own, from the comparator's delay,
+because the committed characterisation predates the flip part of the cmp bench.
+
+`timflip size spec/reference.toml --no-write` on the tables of `make tables` of 2026-12-21 and the
+committed characterisation prints this (the sizes are those committed):
+
+| corner | VRECT at 200 kOhm (V) | eta_F N to P | flip end late (ns) | highest trip (V) |
+|---|---|---|---|---|
+| tt | 4.958 | 0.696 | 239 | 4.923 |
+| ss -40 C | 5.132 | 0.728 | 245 | 4.702 |
+| ss 125 C | 4.603 | 0.622 | 223 | 5.165 |
+| ff -40 C | 5.197 | 0.737 | 208 | 4.695 |
+| ff 125 C | 4.703 | 0.642 | 192 | 5.212 |
+
+No window exists. The lowest trip allowed is 5.197 V and the highest 4.695 V, both set at ff -40 C,
+where eta_F is 0.737 and the flip ends 208 ns late. This is design review E2's finding, from the
+sizer's side.
+
+With `mode = "regulated"` under `[drive]`, the flip loops' gate drive holds each loop at the slowest
+corner's on-resistance, so eta_F no longer follows the corner. On the same inputs the N to P flip's
+eta_F is 0.614 to 0.616 at every corner, but the window is still closed by 0.155 V. The search now
+spends the freedom on power: VRECT at 200 kOhm sits at the setup's 5.2 V at every corner, and the
+model's flip end is 202 to 304 ns late. The window opens only once it is a constraint of the search
+in place of the fixed 5.2 V, and the lateness is the measured flip end of the cmp bench's flip part
+(-78 to +86 ns over the corners in sign-off run I). Both wait for a characterisation that the sizer
+can meet (section When no size meets the specification).
