@@ -304,7 +304,12 @@ or a check can be wrong or a budget is missed, and low when only cost or tidines
      - The guard stays above VRECT at 200 kOhm (E3), and the window is opened by a narrow eta_F
        spread over corners and a timely flip end (E2).
      - The sizer's guard constraint and its table (The sizer, section Where the guard must trip),
-       and the ``soa`` row. Open, taken by the issue "The sizer on the repaired comparator".
+       and the ``soa`` row. Partly built: the sizer prints the guard's window after every sizing and
+       can hold it as its guard constraint (``rule = "window"``). On the committed sizes there is
+       no window (lowest trip 5.197 V, highest 4.695 V, both at ff -40 C, eta_F 0.737); a trial on
+       sign-off run I's comparator with a regulated flip drive reaches 0.135 V of window but no size
+       meets iq (The sizer, sections The guard's window and When no size meets the
+       specification). Open until the comparator can be sized.
    * - E1
      - With 14 kOhm and 4 pF, B still passes VRECT after the N-to-P flip by 0.449 V for 0.14 us
        at eta_F 0.721 and 4.45 V, because its first swing is about 1.5 times its step.
@@ -331,16 +336,18 @@ or a check can be wrong or a budget is missed, and low when only cost or tidines
        tt; with a device across MR1 as well (MR1 at half or two thirds of its resistance) B fell to
        -0.6 to -0.7 V during the flip and the flip ended 131 ns early at tt, or 54 ns early at tt
        and 117 ns early at ff -40 C. At VRECT 1.7 V (tt, the bench alone) the flip ends 383 ns
-       late. ``op.eta_f`` and the ``soa`` row stay open, taken by the issue "The sizer on the
-       repaired comparator".
+       late. Sign-off runs H and I: -78 to +86 ns at the corners, -18 to +114 ns over the samples,
+       1 outside. The sizer's regulated flip drive (``mode = "regulated"``) holds the N to P flip's
+       eta_F at 0.614 to 0.616 over the corners on the committed sizes' inputs. ``op.eta_f`` and the
+       ``soa`` row stay open until flip_rect and its benches exist.
    * - E3
      - With a guard trip at 4.6 V the largest load reachable by charge balance is 166 to 199 kOhm
        at four of the five corners, so the locked sweep cannot span 50 to 200 kOhm.
      - high
      - The guard's lowest trip stays above VRECT at 200 kOhm at every corner, which withdraws
        D9's first fix.
-     - The sweep bench's R_k span at every corner. Open, taken by the issue "The sizer on the
-       repaired comparator".
+     - The sweep bench's R_k span at every corner. Open until the sweep bench exists; the sizer's
+       window keeps the guard's lowest trip over VRECT at 200 kOhm at every corner.
    * - E4
      - At VRECT 1.7 V a damper resistor of 5 V devices held on is 5.8 MOhm at B = 0.68 V and
        318 MOhm at 0.85 V (tt), where B settles after a flip at the sweep's 50 kOhm end.

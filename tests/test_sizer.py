@@ -427,3 +427,86 @@ def test_unknown_drive_mode_fails(tmp_path):
     bad.write_text(SETUP.read_text().replace('mode = "vrect"', 'mode = "boosted"'))
     with pytest.raises(sizer.SizerError, match=r"drive.mode: must be one of vrect, regulated, got 'boosted'"):
         sizer.load_setup(bad)
+
+
+# ---- mismatch: the delay's margin and the preset ---------------------------------------------
+
+def mismatch_model(tmp_path, **setup_changes):
+    """The synthetic model with 30 samples: delay 300 +- 15 ns, release point -10 +- 2 mV."""
+    m, setup = model(tmp_path, delay_ns=300.0, **setup_changes)
+    m.mismatch = {"samples": 30, "delay_n_ns_mean": 300.0, "delay_n_ns_sigma": 15.0,
+                  "trip_off_n_mv_mean": -10.0, "trip_off_n_mv_sigma": 2.0}
+    m.constraints = sizer.CONSTRAINTS + ("preset",)
+    return m, setup
+
+
+def test_delay_margin_and_preset_against_hand(tmp_path):
+    """Delay: the synthetic 300 ns at r = 1 goes as 300 (1 - 0.86 + 0.86 / r) ns, times 1 + 3 x 15/300 = 1.15.
+    Preset: |release| = 10 mV r^0.40 over sigma 2 mV; r = 0.4/0.4 = 1 for X, so 5.00 sigma."""
+    m, setup = mismatch_model(tmp_path)
+    ev = m.evaluate(X)
+    print(f"delay {ev.checks['delay']['value']:.2f} ns (345.00 by hand), preset {ev.checks['preset']['value']:.3f} "
+          f"sigma (5.000 by hand)")
+    assert ev.checks["delay"]["value"] == pytest.approx(345.0, rel=1e-9)
+    assert ev.checks["preset"]["value"] == pytest.approx(5.0, rel=1e-9)
+
+
+def test_preset_just_past_its_bound(tmp_path):
+    for sigmas, expect in ((5.0 * (1 - 1e-4), True), (5.0 * (1 + 1e-4), False)):
+        m, setup = mismatch_model(tmp_path)
+        m.s = dict(m.s, **{"comparator.preset_sigmas": sigmas})
+        c = m.evaluate(X).checks["preset"]
+        print(f"preset bound {sigmas:.5f} sigma: margin {c['margin']:+.6f}")
+        assert (c["margin"] >= 0) is expect
+
+
+def test_window_rule_just_past_its_bound(tmp_path):
+    """B may reach 7 V here, so that X has a window (its lowest trip is 5.48 V)."""
+    m, setup = model(tmp_path, **{"guard.rule": "window", "guard.b_max_v": 7.0})
+    width = m.window(X)["width_v"]
+    assert width > 0
+    for spread, expect in ((width * (1 - 1e-4), True), (width * (1 + 1e-4), False)):
+        m.s = dict(m.s, **{"guard.trip_spread_v": spread})
+        c = m.evaluate(X).checks["guard"]
+        print(f"window {width:.4f} V against a spread of {spread:.5f} V: margin {c['margin']:+.6f}")
+        assert (c["margin"] >= 0) is expect
+
+
+def test_characterisation_without_samples_is_said(tmp_path):
+    m, setup = model(tmp_path)
+    notes = sizer.char_notes(m)
+    print(notes)
+    assert "preset" not in m.constraints and notes and "no mismatch samples" in notes[0]
+
+
+def test_cmpchar_spread_against_hand(tmp_path):
+    """Three samples, delay 290, 300, 310 ns: mean 300, sample sigma 10; release -9, -10, -11 mV: sigma 1."""
+    for k, (d, t) in enumerate(((290, -9), (300, -10), (310, -11)), start=1):
+        log = tmp_path / "spec" / "cmp" / f"tt_sample_{k}" / "run.log"
+        log.parent.mkdir(parents=True)
+        log.write_text(f"delay_n_ns = {d}\ntrip_off_n_mv = {t}\n")
+    old, cmpchar.MIN_SAMPLES = cmpchar.MIN_SAMPLES, 3
+    try:
+        sp = cmpchar.spread(tmp_path)
+    finally:
+        cmpchar.MIN_SAMPLES = old
+    print(sp)
+    assert sp["samples"] == 3 and sp["delay_n_ns_mean"] == pytest.approx(300) and sp["delay_n_ns_sigma"] == pytest.approx(10)
+    assert sp["trip_off_n_mv_sigma"] == pytest.approx(1)
+    with pytest.raises(cmpchar.CharError, match="3 mismatch samples .* at least 10"):
+        cmpchar.spread(tmp_path)
+
+
+def test_cmpchar_flip_figures_at_some_corners_only_fail(tmp_path):
+    text = (ROOT / "spec" / "adiode_n.cmp.toml").read_text()
+    part = tmp_path / "part.toml"
+    part.write_text(text.replace('[tt."3.7"]\n', '[tt."3.7"]\nflip_end_n_ns = 40\nb_swing_n_mv = 500\n', 1))
+    with pytest.raises(cmpchar.CharError, match="flip_end_n_ns, b_swing_n_mv at some corners only"):
+        cmpchar.load(part)
+    half = tmp_path / "half.toml"
+    half.write_text(text.replace('bias_l_um = 18', 'bias_l_um = 18\n\n[mismatch]\nsamples = 30\ndelay_n_ns_mean = 300'))
+    with pytest.raises(cmpchar.CharError, match=r"\[mismatch\] needs samples"):
+        cmpchar.load(half)
+    whole = cmpchar.load(ROOT / "spec" / "adiode_n.cmp.toml")
+    print(f"committed characterisation: mismatch {whole['mismatch']}, flip figures {whole['flip']}")
+    assert whole["mismatch"] is None and whole["flip"] is False

@@ -1,12 +1,14 @@
 """The comparator's measured figures, per corner and VRECT, from one sign-off run's cmp bench.
 
-    python3 -m timflip.cmpchar build/signoff/rectifier --run "NAME OF THE RUN" [-o spec/adiode_n.cmp.toml]
+    python3 -m timflip.cmpchar build/signoff/rectifier --run-name "NAME OF THE RUN" [-o spec/adiode_n.cmp.toml]
 
-Reads RUN/spec/cmp/CORNER_vdd_V/run.log of every corner of the specification at 3.7 and 5.0 V
-(not the mismatch samples) and the drawn length of the bias resistor (XMR1 in build/netlist/adiode_n.spice),
-and writes a TOML file that the sizer (timflip.sizer) scales from: the release point trip_off_n_mv,
-the delay delay_n_ns and the enabled current iq_n_en_ua. A missing folder, log or figure, or a value
-that is not a number, fails with one line; nothing is left out.
+Reads RUN/spec/cmp/CORNER_vdd_V/run.log of every corner of the specification at 3.7 and 5.0 V, the
+mismatch samples RUN/spec/cmp/tt_sample_K/run.log, and the drawn length of the bias resistor (XMR1 in
+build/netlist/adiode_n.spice), and writes a TOML file that the sizer (timflip.sizer) scales from: per
+corner the release point trip_off_n_mv, the delay delay_n_ns, the enabled current iq_n_en_ua, and the
+flip part's flip_end_n_ns and b_swing_n_mv; over the samples the mean and sigma of the delay and of
+the release point. A missing folder, log or figure, or a value that is not a number, fails with one
+line; nothing is left out.
 """
 
 from __future__ import annotations
@@ -21,6 +23,9 @@ from pathlib import Path
 from timflip.gmid import GmidError, corners
 
 FIGURES = ("trip_off_n_mv", "delay_n_ns", "iq_n_en_ua")
+FLIP = ("flip_end_n_ns", "b_swing_n_mv")
+SPREAD = ("delay_n_ns", "trip_off_n_mv")
+MIN_SAMPLES = 10
 VDDS = (3.7, 5.0)
 _LINE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$")
 
@@ -29,8 +34,8 @@ class CharError(Exception):
     """A characterisation that cannot be read or written; the message is one line."""
 
 
-def read_log(path: Path) -> dict[str, float]:
-    """The figures of FIGURES in one cmp log; CharError if one is missing or not a number."""
+def read_log(path: Path, figures: tuple[str, ...] = FIGURES) -> dict[str, float]:
+    """The given figures in one cmp log; CharError if one is missing or not a number."""
     try:
         text = path.read_text()
     except FileNotFoundError:
@@ -38,7 +43,7 @@ def read_log(path: Path) -> dict[str, float]:
     found: dict[str, float] = {}
     for line in text.splitlines():
         mt = _LINE.match(line)
-        if mt and mt.group(1) in FIGURES:
+        if mt and mt.group(1) in figures:
             try:
                 value = float(mt.group(2))
             except ValueError:
@@ -46,7 +51,7 @@ def read_log(path: Path) -> dict[str, float]:
             if not math.isfinite(value):
                 raise CharError(f"{path}: {mt.group(1)} is not finite")
             found[mt.group(1)] = value
-    missing = [f for f in FIGURES if f not in found]
+    missing = [f for f in figures if f not in found]
     if missing:
         raise CharError(f"{path}: no {', '.join(missing)} (the run did not finish its cmp bench)")
     return found
@@ -72,8 +77,26 @@ def collect(run: Path, limits: Path, netlist: Path) -> dict:
     table = {}
     for name in names:
         for vdd in VDDS:
-            table[f"{name}_{vdd:g}"] = read_log(Path(run) / "spec" / "cmp" / f"{name}_vdd_{vdd:.1f}" / "run.log")
-    return {"bias_l_um": bias_length(netlist), "points": table}
+            table[f"{name}_{vdd:g}"] = read_log(Path(run) / "spec" / "cmp" / f"{name}_vdd_{vdd:.1f}" / "run.log",
+                                                FIGURES + FLIP)
+    return {"bias_l_um": bias_length(netlist), "points": table, "mismatch": spread(Path(run))}
+
+
+def spread(run: Path) -> dict[str, float]:
+    """Mean and sample sigma of SPREAD over every tt_sample_K log of the run."""
+    logs = sorted((run / "spec" / "cmp").glob("tt_sample_*/run.log"))
+    if len(logs) < MIN_SAMPLES:
+        raise CharError(f"{run}: {len(logs)} mismatch samples (tt_sample_K), at least {MIN_SAMPLES} are needed")
+    values = {f: [] for f in SPREAD}
+    for log in logs:
+        for f, v in read_log(log, SPREAD).items():
+            values[f].append(v)
+    out = {"samples": len(logs)}
+    for f, vs in values.items():
+        mean = sum(vs) / len(vs)
+        out[f"{f}_mean"] = mean
+        out[f"{f}_sigma"] = math.sqrt(sum((v - mean) ** 2 for v in vs) / (len(vs) - 1))
+    return out
 
 
 def write(doc: dict, out: Path, run_name: str, command: str) -> None:
@@ -83,17 +106,22 @@ def write(doc: dict, out: Path, run_name: str, command: str) -> None:
              f"# Run: {run_name}.",
              "# Read by timflip.sizer, which scales these figures with the bias current (spec/sizer.toml, [comparator]).",
              f'run = "{run_name}"',
-             f"bias_l_um = {doc['bias_l_um']:g}          # drawn length of each of MR1-MR3 in that run", ""]
+             f"bias_l_um = {doc['bias_l_um']:g}          # drawn length of each of MR1-MR3 in that run", "",
+             "[mismatch]          # tt, 3.7 V, over the run's mismatch samples (sigma of the sample)",
+             f"samples = {doc['mismatch']['samples']}"]
+    lines += [f"{k} = {v:.6g}" for k, v in doc["mismatch"].items() if k != "samples"]
+    lines.append("")
     for key, figs in doc["points"].items():
         name, vdd = key.rsplit("_", 1)
         lines.append(f"[{name}.\"{vdd}\"]")
-        lines += [f"{f} = {figs[f]:.6g}" for f in FIGURES]
+        lines += [f"{f} = {figs[f]:.6g}" for f in FIGURES + FLIP]
         lines.append("")
     Path(out).write_text("\n".join(lines))
 
 
 def load(path: Path) -> dict:
-    """{'run', 'bias_l_um', 'points': {(corner, vdd): {figure: value}}}; CharError if incomplete."""
+    """{'run', 'bias_l_um', 'mismatch': {...} or None, 'flip': whether the points hold FLIP,
+    'points': {(corner, vdd): {figure: value}}}; CharError if incomplete."""
     try:
         doc = tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
@@ -104,15 +132,31 @@ def load(path: Path) -> dict:
         out = {"run": str(doc["run"]), "bias_l_um": float(doc["bias_l_um"]), "points": {}}
     except (KeyError, TypeError, ValueError):
         raise CharError(f"{path}: needs run and bias_l_um") from None
+    # a characterisation written before the mismatch and flip figures holds neither; the sizer says so
+    keys = [f"{f}_{m}" for f in SPREAD for m in ("mean", "sigma")]
+    out["mismatch"] = None
+    if "mismatch" in doc:
+        try:
+            out["mismatch"] = {k: float(doc["mismatch"][k]) for k in keys}
+            out["mismatch"]["samples"] = int(doc["mismatch"]["samples"])
+        except (KeyError, TypeError, ValueError):
+            raise CharError(f"{path}: [mismatch] needs samples and {', '.join(keys)} "
+                            "(write it again with timflip.cmpchar)") from None
+    with_flip = set()
     for corner, by_vdd in doc.items():
-        if not isinstance(by_vdd, dict):
+        if not isinstance(by_vdd, dict) or corner == "mismatch":
             continue
         for vdd, figs in by_vdd.items():
+            names = FIGURES + tuple(f for f in FLIP if f in figs)
             try:
-                out["points"][(corner, float(vdd))] = {f: float(figs[f]) for f in FIGURES}
+                out["points"][(corner, float(vdd))] = {f: float(figs[f]) for f in names}
             except (KeyError, TypeError, ValueError):
                 raise CharError(f"{path}: [{corner}.\"{vdd}\"] lacks one of {', '.join(FIGURES)} "
                                 "or has a value that is not a number") from None
+            with_flip.add(all(f in figs for f in FLIP))
+    if with_flip == {True, False}:
+        raise CharError(f"{path}: {', '.join(FLIP)} at some corners only (write it again with timflip.cmpchar)")
+    out["flip"] = with_flip == {True}
     if not out["points"]:
         raise CharError(f"{path}: no corner")
     return out

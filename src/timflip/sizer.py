@@ -62,6 +62,7 @@ LIMITS = Path("signoff/rectifier.limits.toml")
 MARK = "written by the sizer"
 TOL = 1e-9                 # a margin this far under zero still counts as met (rounding of floats)
 DRIVE_MODES = ("vrect", "regulated")
+GUARD_RULES = ("fixed", "window")
 
 
 class SizerError(Exception):
@@ -73,12 +74,13 @@ class SizerError(Exception):
 SETUP_KEYS = {
     (): {"seed": int, "starts": int},
     ("load",): {"r_ref_ohm": float},
-    ("guard",): {"v_low_v": float, "b_max_v": float, "swing_factor": float, "late_slope_v_per_ns": float},
+    ("guard",): {"rule": str, "v_low_v": float, "trip_spread_v": float, "b_max_v": float, "swing_factor": float,
+                 "late_slope_v_per_ns": float},
     ("loop",): {"r_wire_ohm": float, "l_um": float},
     ("drive",): {"overhead": float, "mode": str},
     ("iq",): {"other_ua": float},
     ("comparator",): {"char": str, "iq_exponent": float, "delay_fraction": float, "release_exponent": float,
-                      "l_bias_min_um": float, "l_bias_max_um": float},
+                      "l_bias_min_um": float, "l_bias_max_um": float, "delay_sigmas": float, "preset_sigmas": float},
     ("area",): {"pitch_extra_um": float, "x0_um": float, "y0_um": float, "finger_um": float, "other_um2": float},
     ("bounds",): {"w_flip_um": list, "w_dlv_um": list, "w_sw_um": list},
 }
@@ -127,6 +129,8 @@ def load_setup(path: Path = SETUP) -> dict:
             elif kind is float and not (math.isfinite(val) and (val > 0 or key == "overhead" and val >= 0)):
                 raise SizerError(f"{path}: {name}: must be greater than zero")
             out[name] = val
+    if out["guard.rule"] not in GUARD_RULES:
+        raise SizerError(f"{path}: guard.rule: must be one of {', '.join(GUARD_RULES)}, got {out['guard.rule']!r}")
     if out["drive.mode"] not in DRIVE_MODES:
         raise SizerError(f"{path}: drive.mode: must be one of {', '.join(DRIVE_MODES)}, got {out['drive.mode']!r}")
     if not 0 <= out["comparator.delay_fraction"] <= 1:
@@ -237,6 +241,8 @@ class Model:
                     self.curves[(c, d)] = (vgs, np.log(ron), qg, np.log(leak))
         except gmid.GmidError as err:
             raise SizerError(f"gm/ID tables: {err}") from None
+        self.mismatch = self.char.get("mismatch")
+        self.constraints = CONSTRAINTS + (("preset",) if self.mismatch else ())
         self.z0 = math.sqrt(spec.l / spec.cp)
         self.w0 = 1 / math.sqrt(spec.l * spec.cp)
         self.i_char = self.char["points"][("tt", 3.7)]["iq_n_en_ua"]
@@ -261,9 +267,19 @@ class Model:
         t = min(max((v - VDDS[0]) / (VDDS[1] - VDDS[0]), 0.0), 1.0)
         f = {k: lo[k] + (hi[k] - lo[k]) * t for k in lo}
         frac = self.s["comparator.delay_fraction"]
-        return {"iq_a": f["iq_n_en_ua"] * 1e-6 * r,
-                "delay_s": f["delay_n_ns"] * 1e-9 * (1 - frac + frac / r),
-                "v_rel": abs(f["trip_off_n_mv"]) * 1e-3 * r ** self.s["comparator.release_exponent"]}
+        out = {"iq_a": f["iq_n_en_ua"] * 1e-6 * r,
+               "delay_s": f["delay_n_ns"] * 1e-9 * (1 - frac + frac / r),
+               "v_rel": abs(f["trip_off_n_mv"]) * 1e-3 * r ** self.s["comparator.release_exponent"]}
+        if "flip_end_n_ns" in f:
+            out["flip_end_s"] = f["flip_end_n_ns"] * 1e-9 * (1 - frac + frac / r)
+        return out
+
+    def delay_margin(self) -> float:
+        """The delay's factor for mismatch: 1 + delay_sigmas sigma / mean over the samples (1 without them)."""
+        if not self.mismatch:
+            return 1.0
+        m = self.mismatch
+        return 1 + self.s["comparator.delay_sigmas"] * m["delay_n_ns_sigma"] / m["delay_n_ns_mean"]
 
     def flip(self, c: str, v: float, x: dict, direction: str, r: float) -> dict:
         """One flip direction at VRECT v: 'np' through D2 and SW2 (NMOS), 'pn' through D1 and SW1 (PMOS)."""
@@ -361,7 +377,9 @@ class Model:
         for c in self.names:
             v_top, _, _ = self.v_at(c, x, r, self.spec.r_max)
             f = self.flip(c, v_top, x, "np", r)
-            eta, late_ns = f["eta"], f["late_s"] * 1e9
+            cm = self.cmp(c, v_top, r)
+            eta = f["eta"]
+            late_ns = max(0.0, cm["flip_end_s"]) * 1e9 if "flip_end_s" in cm else f["late_s"] * 1e9
             top = (s["guard.b_max_v"] - late_ns * s["guard.late_slope_v_per_ns"]) / (
                 1 + max(0.0, s["guard.swing_factor"] * eta - 1))
             per[c] = {"v_top_v": v_top, "eta_np": eta, "late_ns": late_ns, "trip_max_v": top}
@@ -374,7 +392,8 @@ class Model:
         s, lim = self.spec, self.limits
         r = x["i_cmp"] / self.i_char
         per = {}
-        vals = {k: {} for k in CONSTRAINTS if k != "area"}
+        vals = {k: {} for k in self.constraints if k != "area"}
+        k_delay = self.delay_margin()
         for c in self.names:
             v_ref, _, e_ref = self.v_at(c, x, r, self.s["load.r_ref_ohm"])
             v_top, _, _ = self.v_at(c, x, r, s.r_max)
@@ -387,16 +406,26 @@ class Model:
             for vdd in VDDS:
                 cm = self.cmp(c, vdd, r)
                 key = f"{c} {vdd:g} V"
-                vals["delay"][key] = cm["delay_s"] * 1e9
+                vals["delay"][key] = cm["delay_s"] * 1e9 * k_delay
+                if self.mismatch:
+                    vals["preset"][key] = cm["v_rel"] * 1e3 / self.mismatch["trip_off_n_mv_sigma"]
                 vals["iq"][key] = self.iq(c, vdd, x, r) * 1e6
                 vals["release"][f"{key} D2"] = cm["v_rel"] / (self.ron_w(c, "nfet", vdd) / x["w_d2_dlv"]) * 1e6
                 vals["release"][f"{key} D1"] = cm["v_rel"] / (self.ron_w(c, "pfet", vdd) / x["w_d1_dlv"]) * 1e6
             per[c]["iq_ua"] = max(vals["iq"][f"{c} {vdd:g} V"] for vdd in VDDS)
             per[c]["delay_ns"] = max(vals["delay"][f"{c} {vdd:g} V"] for vdd in VDDS)
         area = self.area(x)
-        bounds = {"eta_f": ("min", lim["flip_eff"], ""), "guard": ("max", self.s["guard.v_low_v"], "V"),
+        if self.s["guard.rule"] == "window":
+            win = self.window(x)
+            vals["guard"] = {f"{win['lowest_corner']} to {win['highest_corner']}": win["width_v"]}
+            guard = ("min", self.s["guard.trip_spread_v"], "V")
+        else:
+            guard = ("max", self.s["guard.v_low_v"], "V")
+        bounds = {"eta_f": ("min", lim["flip_eff"], ""), "guard": guard,
                   "delay": ("max", lim["delay"], "ns"), "iq": ("max", lim["iq"], "uA"),
                   "release": ("max", s.ip / 10 * 1e6, "uA")}
+        if self.mismatch:
+            bounds["preset"] = ("min", self.s["comparator.preset_sigmas"], "sigma")
         checks = {}
         for k, (sense, limit, unit) in bounds.items():
             where, value = gmid.worst(vals[k], sense)
@@ -464,7 +493,7 @@ def search(model: Model, setup: dict, progress=print) -> tuple[Evaluation, list[
         return -ev_at(u).objective_w / scale
 
     def margins(u):
-        return np.array([ev_at(u).checks[k]["margin"] - MARGIN for k in CONSTRAINTS])
+        return np.array([ev_at(u).checks[k]["margin"] - MARGIN for k in model.constraints])
 
     results, best = [], None
     for k, u0 in enumerate(starts, start=1):
@@ -485,9 +514,9 @@ def search(model: Model, setup: dict, progress=print) -> tuple[Evaluation, list[
         missed = [f"{c} {ev.checks[c]['value']:.4g}{' ' + ev.checks[c]['unit'] if ev.checks[c]['unit'] else ''} "
                   f"at {ev.checks[c]['corner']} against "
                   f"{ev.checks[c]['limit']:g} ({ev.checks[c]['margin'] * 100:+.2f} %)"
-                  for c in CONSTRAINTS if ev.checks[c]["margin"] < -TOL]
+                  for c in model.constraints if ev.checks[c]["margin"] < -TOL]
         needs = would_meet(model, setup, ev)
-        outside = vrect_outside(model, ev)
+        outside = vrect_outside(model, ev) + char_notes(model)
         raise SizerError("no size meets the specification; the closest found misses " + "; ".join(missed)
                          + "".join(f"\n  {n}" for n in needs + outside))
     return ev, results
@@ -530,7 +559,7 @@ def would_meet(model: Model, setup: dict, ev: Evaluation) -> list[str]:
 
     def length(i_ua):
         return l_char * (i_char / i_ua) ** (1 / a)
-    for k in CONSTRAINTS:
+    for k in model.constraints:
         c = ev.checks[k]
         if c["margin"] >= -TOL:
             continue
@@ -551,8 +580,8 @@ def would_meet(model: Model, setup: dict, ev: Evaluation) -> list[str]:
             i_max = r_max * i_char
             out.append(f"iq: the comparator at most {i_max:.3f} uA at tt 3.7 V (bias resistor L at least "
                        f"{length(i_max):.1f} um, longest drawn {setup['comparator.l_bias_max_um']:g} um) would meet "
-                       f"it; its delay there would be {max(model.cmp(cc, v, r_max)['delay_s'] for cc in model.names for v in VDDS) * 1e9:.0f} ns "
-                       f"against {model.limits['delay']:g}")
+                       f"it; its delay there would be {max(model.cmp(cc, v, r_max)['delay_s'] for cc in model.names for v in VDDS) * 1e9 * model.delay_margin():.0f} ns "
+                       f"with its margin for mismatch, against {model.limits['delay']:g}")
         elif k == "delay":
             frac = s["comparator.delay_fraction"]
             worst_r = 0.0
@@ -569,11 +598,34 @@ def would_meet(model: Model, setup: dict, ev: Evaluation) -> list[str]:
             r_loop = eq.r_loop_from_eta_f(c["limit"], model.spec.l, model.spec.cp)
             out.append(f"eta_f: a flip loop of at most {r_loop:.2f} Ohm at {c['corner']} (R_L and wiring "
                        f"{model.spec.r_l + s['loop.r_wire_ohm']:g} Ohm of it) would meet it, with a timely flip end")
+        elif k == "guard" and model.s["guard.rule"] == "window":
+            w = model.window(ev.sizes)
+            hc = w["corners"][w["highest_corner"]]
+            out.append(f"guard: the window from {w['lowest_v']:.3f} V (VRECT at the top of the load range, "
+                       f"{w['lowest_corner']}) to {w['highest_v']:.3f} V (B's swing after an N to P flip at "
+                       f"{w['highest_corner']}, eta_F {hc['eta_np']:.3f}, {hc['late_ns']:.0f} ns late) is narrower "
+                       f"than the guard's spread of {c['limit']:g} V")
         elif k == "guard":
             out.append(f"guard: VRECT at the top of the load range is {c['value']:.3f} V at {c['corner']}; a guard "
                        f"tripping at or over it, or a flip efficiency that holds VRECT under {c['limit']:g} V, would meet it")
         elif k == "area":
             out.append(f"area: {c['value']:.0f} um2 against {c['limit']:g} um2")
+        elif k == "preset":
+            sigma = model.mismatch["trip_off_n_mv_sigma"]
+            out.append(f"preset: the release point is {c['value']:.2f} sigma from 0 V at {c['corner']}; "
+                       f"{c['limit'] * sigma:.2f} mV ({c['limit']:g} times the samples' {sigma:.2f} mV) would meet it")
+    return out
+
+
+def char_notes(model: Model) -> list[str]:
+    """What the characterisation lacks, said once."""
+    out = []
+    if not model.mismatch:
+        out.append(f"the characterisation ({model.char['run']}) holds no mismatch samples: the delay bound "
+                   "holds no margin for mismatch and the preset is not checked")
+    if model.s["guard.rule"] == "window" and not model.char.get("flip"):
+        out.append("the characterisation holds no flip part: the window takes the flip end's lateness from "
+                   "the comparator's delay")
     return out
 
 
@@ -620,7 +672,7 @@ def size(spec_path: Path, setup_path: Path = SETUP, map_path: Path = MAP, tables
     except gmid.GmidError as err:
         raise SizerError(str(err)) from None
     model = Model(spec, setup, limits, tables, names)
-    progress(f"[size] {spec.path}: {len(VARIABLES)} variables, {len(CONSTRAINTS)} constraints at {len(names)} corners, "
+    progress(f"[size] {spec.path}: {len(VARIABLES)} variables, {len(model.constraints)} constraints at {len(names)} corners, "
              f"{setup['starts']} starts (seed {setup['seed']})")
     best, runs = search(model, setup, progress)
     choices = []
@@ -635,7 +687,7 @@ def size(spec_path: Path, setup_path: Path = SETUP, map_path: Path = MAP, tables
     progress(f"[size] rounded to the drawing grid: net {ev.objective_w * 1e6:.3f} uW "
              f"(continuous {best.objective_w * 1e6:.3f} uW)")
     win = model.window(ev.sizes)
-    notes = vrect_outside(model, ev)
+    notes = vrect_outside(model, ev) + char_notes(model)
     for n in notes:
         progress(f"[size] note: {n}")
     return {"spec": spec.path, "setup": str(setup_path), "map": str(map_path), "tables": str(tables),

@@ -58,7 +58,9 @@ with its worst corner and margin; writes xschem/adiode_n.sch (a re-run on the sa
 it as it is) and build/predict.json. `--no-write` writes nothing and prints the report only;
 `--benchmark` also times one held sweep point of the model study (it writes that run under
 build/study). A spec no size meets gives one line naming what it misses, then a line for each such
-bound with the figure that would meet it (for the release rule, the least Ip). `timflip predict
+bound with the figure that would meet it (for the release rule, the least Ip). After every sizing it
+prints the guard's window: the lowest trip over VRECT at 200 kOhm and the highest that keeps pin B at
+or under 5.5 V after a flip, at each corner (doc/sizer.md). `timflip predict
 --load R` adds VRECT and the power at load R for each model.
 
 ## Tools it needs

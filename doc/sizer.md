@@ -144,32 +144,41 @@ miss:sizer_comparator_char.
 A failed sizing names each bound it misses at the closest point found, and for each the figure that
 would meet it: the least Ip that the release rule allows (a tenth of Ip must carry the release current
 of the narrowest delivery segment at the least comparator current), the comparator current that iq or
-the delay allows with the bias resistor length that draws it, or the flip loop's resistance that the
-flip-efficiency bound allows. It also says when VRECT at the best load lies outside the 3.7 to 5.0 V
-over which the comparator was characterised, because its figures are then taken at the nearer end.
+the delay allows with the bias resistor length that draws it, the flip loop's resistance that the
+flip-efficiency bound allows, or the preset in mV. It also says when VRECT at the best load lies
+outside the 3.7 to 5.0 V over which the comparator was characterised, because its figures are then
+taken at the nearer end, and when the characterisation holds no mismatch samples.
 
-A trial on sign-off run I's cells shows what this gives. Its characterisation was written to a file of
-its own (`python3 -m timflip.cmpchar build/l19/runI --run-name "sign-off run I of the working tree,
-2026-12-21" -o /tmp/char_I.toml`, not committed) and the sizer run with `--no-write` on the tables of
+A characterisation written by timflip.cmpchar now holds the mean and sigma of the delay and of the
+release point over the run's mismatch samples, and each corner's flip end and B's swing from the flip
+part. With them the delay bound holds `delay_sigmas` (3) sigma of the delay's spread, and the release
+point must stay `preset_sigmas` (4) sigma below 0 V at every corner. The committed characterisation
+predates both, so neither applies to the committed sizes, and the sizer says so.
+
+A trial on sign-off run I's cells shows what a current characterisation gives. It was written to a file
+of its own (`python3 -m timflip.cmpchar build/l19/runI --run-name "sign-off run I of the working tree,
+2026-12-21" -o /tmp/char_I.toml`, not committed: 30 samples, delay 295.5 ns with sigma 16.1 ns,
+release point -12.68 mV with sigma 2.23 mV), and the sizer was run with `--no-write` on the tables of
 `make tables` of 2026-12-21:
 
-    no size meets the specification; the closest found misses eta_f 0.5948 at ss_hot against 0.6
-    (-0.87 %); iq 2.317 uA at ff_cold 5 V against 2 (-15.85 %); release 7.077 uA at ff_cold 5 V D2
-    against 7 (-1.10 %)
+    no size meets the specification; the closest found misses eta_f 0.5895 at ss_hot against 0.6
+    (-1.74 %); iq 2.317 uA at ff_cold 5 V against 2 (-15.85 %); release 7.012 uA at ff_cold 5 V D2
+    against 7 (-0.17 %)
       eta_f: a flip loop of at most 40.62 Ohm at ss_hot (R_L and wiring 6 Ohm of it) would meet it,
       with a timely flip end
       iq: the comparator at most 0.946 uA at tt 3.7 V (bias resistor L at least 22.9 um, longest
-      drawn 20 um) would meet it; its delay there would be 450 ns against 500
+      drawn 20 um) would meet it; its delay there would be 523 ns with its margin for mismatch,
+      against 500
       release: the least Ip this rule allows is 39.4 uA (ff_cold 5 V D2, delivery segment 0.42 um and
       the least comparator current); the source gives 70 uA
       VRECT at the best load is 4.593 to 5.199 V over the corners, over the 5 V that the comparator's
       figures come from; they are taken at the nearer end
 
 The repaired comparator draws 1.11 uA at tt 3.7 V and 2.12 uA at ff -40 C 5.0 V at the longest bias
-resistor, so iq cannot be met by the bias alone. At 0.946 uA its delay of 450 ns leaves 10 % for
-mismatch, against the 16 % that three sigma of the 30 samples ask (sigma 5.4 % of the mean in run I).
-This is why the committed characterisation stays the older one until the comparator needs less current
-for its delay (its o1 and st wiring, pending row miss:adiode_n_wiring).
+resistor, so iq cannot be met by the bias alone, and at the current that iq allows the delay with its
+margin for mismatch is 523 ns against 500. iq and the delay cannot both be met until the comparator
+needs less current for its delay (its o1 and st wiring, pending row miss:adiode_n_wiring). This is why
+the committed characterisation stays the older one for now.
 
 ## The guard's window
 
@@ -203,3 +212,10 @@ model's flip end is 202 to 304 ns late. The window opens only once it is a const
 in place of the fixed 5.2 V, and the lateness is the measured flip end of the cmp bench's flip part
 (-78 to +86 ns over the corners in sign-off run I). Both wait for a characterisation that the sizer
 can meet (section When no size meets the specification).
+
+The window can be the search's guard constraint: `rule = "window"` under `[guard]` asks for a window
+of at least `trip_spread_v` (0.2 V, an assumption until the guard is drawn) in place of the fixed
+5.2 V, and takes the flip end from the characterisation's flip part when it has one. On run I's trial
+characterisation with the regulated drive, the closest point found has a window of 0.135 V, from
+5.343 V (VRECT at 200 kOhm, ff -40 C) to 5.478 V (B's swing at ss 125 C, eta_F 0.641, the flip end
+15 ns late), and still misses iq and the release rule.
