@@ -406,10 +406,7 @@ class Wired(Item):
             # the device's own p-tap ring; it collects what a forward-biased drain injects
             padx0 = max(max(e[2] for e in self.exits) + SP, ring_c[2] - 400 - COL_MIN)
             ring_c[2] = max(ring_c[2], padx0 + COL_MIN + 400)
-            if ring_kind == "p":
-                self._pring(*ring_c)
-            else:
-                self._nring(*ring_c)
+            self.shapes.extend(tap_ring(Box(*ring_c), ring_kind))
             cy = ring_c[1]
             for c in via_array(padx0, cy - 85, padx0 + COL_MIN, cy + 85, MCON_W, MCON_S, 75, 0):
                 self.shapes.append((MCON, c))
@@ -427,12 +424,6 @@ class Wired(Item):
             if b0 - a1 < SP:
                 raise LayoutFault(f"{self.name}: exits of {n1} and {n2} closer than {SP} nm")
 
-    def _nring(self, x0, y0, x1, y1):
-        self.shapes.extend(tap_ring(Box(x0, y0, x1, y1), "n"))
-
-    def _pring(self, x0, y0, x1, y1):
-        self.shapes.extend(tap_ring(Box(x0, y0, x1, y1), "p"))
-
 
 class Group(Item):
     """A function group: devices drawn without rings, abutted left to right with their ring
@@ -441,9 +432,7 @@ class Group(Item):
 
     def __init__(self, name: str, members: list[Wired], kind: str, body_net: str, rail_net: str | None):
         self.name = name
-        self.kind = kind
         self.well = kind == "p"
-        self.members = [m.name for m in members]
         self.shapes: list[tuple[tuple[int, int], Box]] = []
         self.insts: list[tuple[db.Cell, db.Trans]] = []
         self.exits: list[tuple[str, int, int]] = []
@@ -499,7 +488,6 @@ class Group(Item):
             self.exits.append((body_net, bx0, bx1))
 
         centre = Box(lx0 + 85, 85, lx1 - 85, ly1 - 85)
-        self.centre = centre
         self.shapes.extend(tap_ring(centre, "n" if kind == "p" else "p", fill_well=True))
         for spec, ib in implants.items():
             self.shapes.append((spec, ib))
@@ -954,7 +942,6 @@ class Band:
             y -= lane["w"]
             prev_wide = lane["wide"]
         self.tracks, self.boxes, self.wide_seg, self.span = tracks, boxes, wide_seg, span
-        self.lanes = lanes
         print(f"place_route: band {self.index}: channel of {len(lanes)} lanes for {len(routed)} nets, "
               f"{-(y - SP_WIDE) / 1000:.2f} um at its deepest", flush=True)
 
