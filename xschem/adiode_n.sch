@@ -11,7 +11,7 @@ ON is the comparator's state. flip_ctrl keeps the delivery rule: HON holds the d
 FEN enables the flip segment and raises the bias (MRS), FON forces the segment on at the start of a flip; the comparator ends the flip. EN = 0: bias off, o1 high, s2 = ON = gd = gf = 0.
 Supplied from VRECT; nfet_g5v0d10v5 and pfet_g5v0d10v5 only. Bias mirrors and input pair are sized by area for mismatch.
 cg is decoupled to VSS only (MCG), so a step on VRECT does not move the trip point.
-ON and s2 can pulse high for about 40 ns while the bias starts after EN rises, so the control arms the diode and raises FEN only once the bias runs.} -300 -400 0 0 0.4 0.4 {}
+ON and s2 can pulse high for up to about 1 us while the bias starts after EN rises (Review decks, case 3), so the control arms the diode and raises FEN only once the bias runs.} -300 -400 0 0 0.4 0.4 {}
 T {1. Bias: PMOS beta multiplier (MP2/MP1 = 8), PMOS resistor MR1-3 on while EN is high} 0 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 60 0 0 0 {name=MR1
 W=0.42
